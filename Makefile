@@ -1,0 +1,60 @@
+# mitre-strap
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+KIT        := ihp-sg13g2
+PDK        := $(KIT)
+export PDK_ROOT PDK
+
+CONFIG     := signoff/mitre_strap.toml
+CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+XSCHEMRC   := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+BENCH      ?= conv
+CORNER     ?= tt
+STRAP      ?= 107000
+CELL       ?= bias
+
+.PHONY: all netlists rtl sim cell convert signoff test clean
+
+all: netlists rtl
+
+# netlist every leaf cell
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist $<
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+	@! grep -H "IS MISSING" $@ || { rm -f $@; exit 1; }
+
+# compile the sequencer for ngspice's d_cosim
+rtl: build/rtl/strap_ctrl.vvp
+
+build/rtl/strap_ctrl.vvp: rtl/strap_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# one bench at one corner, through the sign-off's own runner
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one cell's own bench
+cell: all
+	@mkdir -p build/cells/$(CELL)
+	cp $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit build/cells/$(CELL)/
+	echo 'set num_threads=1' >> build/cells/$(CELL)/.spiceinit
+	cd build/cells/$(CELL) && ngspice -b ../../../benches/cells/$(CELL).sp
+
+# one conversion at the typical corner
+convert: all
+	tclsh tools/convert.tcl $(STRAP)
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all
+	tests/run.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+reg: RES regulation over the straps, and the VREF pin while disabled
+.param vref=1.4 rstrap=107000 cload=100p
+.param vdd=3.3 vddl=1.2
+
+.include $ROOT/netlist/strap_analog.spice
+.include $ROOT/benches/fixture.spice
+
+* logic held: enabled, DAC at the first threshold code
+vena ena_s 0 {vddl}
+rena ena_s ena 2k
+vdon don 0 {vddl}
+vdoff doff 0 0
+xana vdd vddl 0 vref ibias res ena doff doff doff doff doff don don don cmpl strap_analog
+rstrap res 0 {rstrap}
+cload res 0 {cload}
+ccmpl cmpl 0 5f
+
+.control
+* every strap at nominal and +-1 %
+let worst = 0
+foreach r 29799 30100 30401 44847 45300 45753 69102 69800 70498 105930 107000 108070 172260 174000 175740 297990 301000 304010 543510 549000 554490 1197900 1210000 1222100
+  alter rstrap $r
+  op
+  let err = abs(v(res) - v(vref))
+  if err > worst
+    let worst = err
+  end
+end
+let err_abs_mv = worst * 1000
+echo "err_abs_mv = $&err_abs_mv"
+
+* offset at the 107 kOhm strap, signed, for the mismatch samples
+alter rstrap 107000
+op
+let offset_mv = (v(res) - v(vref)) * 1000
+echo "offset_mv = $&offset_mv"
+
+* disabled: VREF must see no DC load
+alter vena dc = 0
+op
+let iref_off_na = abs(i(vref)) * 1e9
+echo "vref_off_na = $&iref_off_na"
+.endc
+.end

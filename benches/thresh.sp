@@ -1,0 +1,79 @@
+thresh: pin-referred trip current of each threshold code, whole analog at DC
+.param vref=1.4 rstrap=107000 cload=100p
+.param vdd=3.3 vddl=1.2
+
+.csparam vdd_c = {vdd}
+.csparam vddl_c = {vddl}
+
+.include $ROOT/netlist/strap_analog.spice
+.include $ROOT/benches/fixture.spice
+
+* logic held through a gate's resistance: enabled, code set per sweep below
+vena ena_s 0 {vddl}
+rena ena_s ena 2k
+vb7 d7 0 0
+vb6 d6 0 0
+vb5 d5 0 0
+vb4 d4 0 0
+vb3 d3 0 0
+vb2 d2 0 0
+vb1 d1 0 0
+vb0 d0 0 0
+xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
+ccmpl cmpl 0 5f
+
+* pin current forced at RES
+ipin res 0 1u
+cload res 0 {cload}
+
+.control
+* the seven threshold codes, and a window of pin current around each trip
+let codes = vector(7)
+compose codes values 7 14 24 41 65 100 152
+let k = 0
+while k < 7
+  let c = codes[k]
+  let bit = 0
+  while bit < 8
+    let level = floor(c / 2^bit) % 2 * vddl_c
+    if bit = 0
+      alter vb0 dc = $&level
+    end
+    if bit = 1
+      alter vb1 dc = $&level
+    end
+    if bit = 2
+      alter vb2 dc = $&level
+    end
+    if bit = 3
+      alter vb3 dc = $&level
+    end
+    if bit = 4
+      alter vb4 dc = $&level
+    end
+    if bit = 5
+      alter vb5 dc = $&level
+    end
+    if bit = 6
+      alter vb6 dc = $&level
+    end
+    if bit = 7
+      alter vb7 dc = $&level
+    end
+    let bit = bit + 1
+  end
+  let lo = c * 0.25e-6 * 0.6
+  let hi = c * 0.25e-6 * 1.6
+  let step = (hi - lo) / 400
+  dc ipin $&lo $&hi $&step
+  let cmp = v(xana.xcmp.cmp)
+  let half = vdd_c / 2
+  meas dc trip when cmp = half cross=1
+  let n = k + 1
+  let trip_ua = trip * 1e6
+  echo "trip{$&n}_ua = $&trip_ua"
+  setplot const
+  let k = k + 1
+end
+.endc
+.end
