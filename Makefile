@@ -54,7 +54,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 test: all
-	tests/run.sh
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf build

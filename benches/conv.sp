@@ -17,7 +17,6 @@ cload res 0 {cload}
 * expected code as a node, for the control section
 vexp expected 0 {expected}
 
-.option method=gear reltol=1e-4
 .save v(expected) v(done) v(code2) v(code1) v(code0) v(res) v(en) v(cmpl)
 
 .control
@@ -27,9 +26,9 @@ meas tran t_en when v(en) = 0.5 rise=1
 meas tran t_done when v(done) = 0.5 rise=1
 let t_done_us = (t_done - t_en) * 1e6
 let n = length(v(done)) - 1
-let code = (v(code2)[n] > 0.5) * 4 + (v(code1)[n] > 0.5) * 2 + (v(code0)[n] > 0.5)
+let code = (v(code2)[n] gt 0.5) * 4 + (v(code1)[n] gt 0.5) * 2 + (v(code0)[n] gt 0.5)
 let want = v(expected)[n]
-let ok = (code eq want) * (v(done)[n] > 0.5)
+let ok = (abs(code - want) lt 0.5) * (v(done)[n] gt 0.5)
 echo "code = $&code"
 echo "expected = $&want"
 echo "t_done_us = $&t_done_us"

@@ -22,7 +22,7 @@ foreach r 29799 30100 30401 44847 45300 45753 69102 69800 70498 105930 107000 10
   alter rstrap $r
   op
   let err = abs(v(res) - v(vref))
-  if err > worst
+  if err gt worst
     let worst = err
   end
 end

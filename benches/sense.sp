@@ -17,18 +17,20 @@ xdac vdd 0 idref bnoff bnoff bnoff bnoff bnoff bnoff bnoff bnoff idac idac
 xcmp vdd 0 idac isns_c vbn vbp enh cmpo icmp
 ccmpo cmpo 0 10f
 
-* pin current forced at RES, with the strap's load capacitance
-ipin res 0 10u
+* strap set for each pin current, with its load capacitance
+rstrap res 0 100k
 cload res 0 {cload}
 
 .control
+* straps for 1.1 to 48 uA at 1.4 V; the ratio uses the pin current V(RES) / R
 let worst = 0
-foreach ip 1.1u 1.5u 2u 3u 5u 7u 10u 15u 20u 27u 35u 42u 48u
-  alter ipin dc = $ip
+foreach r 1272700 933300 700000 466700 280000 200000 140000 93330 70000 51850 40000 33330 29170
+  alter rstrap $r
   op
-  let ratio = i(vamm) * 16 / $ip - 1
-  echo "pin $ip A: ratio error $&ratio"
-  if abs(ratio) > worst
+  let ipin = v(res) / $r
+  let ratio = i(vamm) * 16 / ipin - 1
+  echo "strap $r ohm, pin $&ipin A: ratio error $&ratio"
+  if abs(ratio) gt worst
     let worst = abs(ratio)
   end
 end

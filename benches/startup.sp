@@ -32,16 +32,21 @@ meas tran peak max err from=2.001e-6 to=102e-6
 let peak_mv = peak * 1000
 echo "peak_mv = $&peak_mv"
 
-* last time RES was outside the 14 mV window
-meas tran t_out when aerr = 0.014 cross=last
-let settle_us = (t_out - t_en) * 1e6
-echo "settle_us = $&settle_us"
+* last time RES left the 14 mV window; no figure unless it ends inside
+let n = length(aerr) - 1
+meas tran t_out when aerr = 0.014 fall=last
+if aerr[n] lt 0.014
+  let settle_us = (t_out - t_en) * 1e6
+  echo "settle_us = $&settle_us"
+end
 
 * ready: within 3 mV and pin current within 2 % of V(RES)/R from then on
-let bad = (aerr > 0.003) + (cerr > 0.02)
-let flag = bad > 0
-meas tran t_bad when flag = 0.5 cross=last
-let ready_us = (t_bad - t_en) * 1e6
-echo "ready_us = $&ready_us"
+let bad = (aerr gt 0.003) + (cerr gt 0.02)
+let flag = bad gt 0
+meas tran t_bad when flag = 0.5 fall=last
+if flag[n] lt 0.5
+  let ready_us = (t_bad - t_en) * 1e6
+  echo "ready_us = $&ready_us"
+end
 .endc
 .end

@@ -22,8 +22,8 @@ vb0 d0 0 0
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 ccmpl cmpl 0 5f
 
-* pin current forced at RES
-ipin res 0 1u
+* strap swept through each trip; the pin current is V(RES) / R
+rstrap res 0 100k
 cload res 0 {cload}
 
 .control
@@ -31,10 +31,10 @@ cload res 0 {cload}
 let codes = vector(7)
 compose codes values 7 14 24 41 65 100 152
 let k = 0
-while k < 7
+while k lt 7
   let c = codes[k]
   let bit = 0
-  while bit < 8
+  while bit lt 8
     let level = floor(c / 2^bit) % 2 * vddl_c
     if bit = 0
       alter vb0 dc = $&level
@@ -62,15 +62,16 @@ while k < 7
     end
     let bit = bit + 1
   end
-  let lo = c * 0.25e-6 * 0.6
-  let hi = c * 0.25e-6 * 1.6
-  let step = (hi - lo) / 400
-  dc ipin $&lo $&hi $&step
+  let r_hi = 1.4 / (c * 0.25e-6 * 0.6)
+  let r_lo = 1.4 / (c * 0.25e-6 * 1.6)
+  let step = (r_lo - r_hi) / 300
+  dc rstrap $&r_hi $&r_lo $&step
   let cmp = v(xana.xcmp.cmp)
   let half = vdd_c / 2
-  meas dc trip when cmp = half cross=1
+  meas dc r_trip when cmp = half rise=1
+  meas dc v_trip find v(res) when cmp = half rise=1
   let n = k + 1
-  let trip_ua = trip * 1e6
+  let trip_ua = v_trip / r_trip * 1e6
   echo "trip{$&n}_ua = $&trip_ua"
   setplot const
   let k = k + 1

@@ -10,7 +10,8 @@ ren en_s en 1k
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * logic outputs drive the level shifters through a gate's resistance and edge
-.model to_d adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl} rise_delay=1n fall_delay=1n)
+* one threshold: a window would pass X to Icarus, where 0-X-1 counts as two rising edges
+.model to_d adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=1n fall_delay=1n)
 .model to_a dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f t_rise=1n t_fall=1n)
 abr_in [clk en cmpl] [dclk den dcmp] to_d
 actrl [dclk den dcmp] [dena ddone db7 db6 db5 db4 db3 db2 db1 db0 dc2 dc1 dc0] ctrl

@@ -45,6 +45,16 @@ foreach {lib section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.l
     puts $deck ".lib [file join $kit models $lib] $section"
 }
 puts $deck ".temp 27"
+
+# simulator options, as the sign-off configuration sets them
+set fd [open [file join $root signoff mitre_strap.toml] r]
+set config [read $fd]
+close $fd
+if {![regexp -line {^options\s*=\s*"([^"]*)"} $config -> options]} {
+    puts stderr "convert: no \[spice\] options in signoff/mitre_strap.toml"
+    exit 2
+}
+puts $deck ".option $options"
 foreach netlist [lsort [glob [file join $root build netlist *.spice]]] {
     puts $deck ".include $netlist"
 }

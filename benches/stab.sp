@@ -1,0 +1,59 @@
+stab: regulation loop and replica sense loop, loop gain and phase margin
+.param vref=1.4 rstrap=1210000 cload=100p
+.param vdd=3.3 vddl=1.2
+
+.include $ROOT/netlist/strap_analog.spice
+.include $ROOT/benches/fixture.spice
+
+* logic held: enabled, DAC at the first threshold code
+vena ena_s 0 {vddl}
+rena ena_s ena 2k
+vdon don 0 {vddl}
+vdoff doff 0 0
+xana vdd vddl 0 vref ibias res ena doff doff doff doff doff don don don cmpl strap_analog
+rstrap res 0 {rstrap}
+cload res 0 {cload}
+ccmpl cmpl 0 5f
+
+* sense loop probe across the 30 ohm rsil between X and the sense OTA's input (Tian's method)
+vprb xana.xcore.xg xana.xcore.x dc 0 ac 0
+iprb 0 xana.xcore.x dc 0 ac 0
+
+.control
+op
+
+* regulation loop: the input pair sees the same gm from RES and from VR, so T = H / (1 - H)
+alter vref acmag = 1
+ac dec 40 10 100meg
+let h = v(res) / v(xana.xreg.vr)
+let t = h / (1 - h)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac f_reg when tdb = 0 fall=1
+meas ac ph_reg find tph at=f_reg
+let reg_pm_deg = 180 + ph_reg
+let reg_fu_khz = f_reg / 1000
+echo "reg_fu_khz = $&reg_fu_khz"
+echo "reg_pm_deg = $&reg_pm_deg"
+alter vref acmag = 0
+
+* sense loop: voltage, then current injection at the probe
+alter vprb acmag = 1
+ac dec 40 10 10g
+set vplot = $curplot
+alter vprb acmag = 0
+alter iprb acmag = 1
+ac dec 40 10 10g
+let tv = -{$vplot}.v(xana.xcore.x) / {$vplot}.v(xana.xcore.xg)
+let ti = -(1 + i(vprb)) / i(vprb)
+let ts = (tv * ti - 1) / (tv + ti + 2)
+let tsm = mag(ts)
+let tsph = 180 / pi * cph(ts)
+meas ac f_sns when tsm = 1 fall=1
+meas ac ph_sns find tsph at=f_sns
+let sns_pm_deg = 180 + ph_sns
+let sns_fu_mhz = f_sns / 1e6
+echo "sns_fu_mhz = $&sns_fu_mhz"
+echo "sns_pm_deg = $&sns_pm_deg"
+.endc
+.end

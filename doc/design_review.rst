@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by reading and arithmetic only. Each finding below
+names the failing case, its severity, the fix now in the design and the run that covers it. A
+second review of the plan added cases R2-1 and R2-2. "Result at tt" is the figure of the run named,
+on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 26 28
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - covered by, result at tt
+   * - DR1
+     - Start-up slew: a weak-inversion input pair with the Miller capacitor sized for 100 pF
+       slews at about 18 mV/us, so RES is far below VREF at the first compare.
+     - high
+     - reg_ota pair long-L in strong inversion, tail 3 uA, Cc 25 pF; WAIT taken from the start-up
+       bench.
+     - startup rows (peak_mv, settle_us) and the printed ready_us; convert rows at 107 kOhm and
+       1.21 MOhm. Result: see the README's table.
+   * - DR2
+     - First compare: with dac = 0 during the wait, the comparator's NMOS diode is unbiased and
+       the 1.21 MOhm straps read 1.
+     - high
+     - dac = CODE_1 from ena and through the wait; STEP = 4, the decision uses CMPL sampled 2 us
+       after the DAC moved.
+     - convert rows at 1197.9, 1210 and 1222.1 kOhm; the strap_ctrl bench in tests/rtl checks
+       dac during the wait.
+   * - DR3
+     - Polarity: a non-inverting shifter into a PMOS switch, or an inverting comparator path,
+       reads every strap wrong.
+     - high
+     - ls_up gives Y and YB, the DAC switch gate is YB (low is on); icmp gives CMPO high when
+       ISNS > IDAC, ls_dn follows it, so CMPL = 1 means ISNS > IDAC.
+     - thresh (each trip inside its strap bounds) and the convert rows.
+   * - DR4
+     - Sigma budget set at threshold 7 while threshold 1 binds (3x the gm/I at 109 nA).
+     - medium
+     - mirrors of the low-current path sized for matching at t1: sense_div 12/12 units,
+       icmp 8/20 mirrors, DAC units and IDREF 80 um2 and more.
+     - trip1_sigma .. trip7_sigma rows and the margin goals.
+   * - DR5
+     - CI time: 192 conversions of unknown length.
+     - medium
+     - conv stops at DONE and saves eight nodes; faults aim at DC and AC rows.
+     - the conv run time and the CI wall time in the README.
+   * - DR6
+     - EN seen only through a synchroniser: EN falling with CLK stopped leaves the analog on.
+     - medium
+     - EN low clears every flop of strap_ctrl at once, synchronisers included; its rise is
+       released through two flops.
+     - strap_ctrl bench in tests/rtl: EN falls with CLK stopped; CLK starts after EN.
+   * - DR7
+     - VDDL absent with VDD up: ls_up latches come up at random, the analog may start.
+     - medium
+     - every ls_up has a VDDL detector that latches at VDD power-up and forces Y low, YB high
+       until VDDL is present.
+     - ls_up's own bench (benches/cells/ls_up.sp) at tt, ss cold and ff hot: Y low, YB at VDD,
+       VDD current 2 pA at tt.
+   * - DR8
+     - After DONE with EN high, CMP floats and ls_dn can draw crowbar current from VDDL.
+     - medium
+     - icmp clamps CMP and its inverter output to VSS while ENH is low.
+     - idd prints the VDD and VDDL currents after DONE.
+   * - DR9
+     - The soft-start resistor loads VREF while the block is off.
+     - medium
+     - a series switch opens the soft-start resistor at VREF while ENH is low; its capacitor is
+       shorted.
+     - reg prints the VREF pin current while disabled (vref_off_na).
+   * - DR10
+     - Area and kit: Rz near 30 kOhm and a MOhm soft-start resistor are too large in rsil; Cc
+       from the phase-margin rule spans 11 to 84 pF.
+     - medium
+     - Cc 25 pF or less, Rz in rsil, the soft-start resistor in rhigh.
+     - stab rows; the area table of the datasheet (not written yet, listed in signoff/pending).
+   * - R2-1
+     - The 5 sigma margin is measured at DC, but the decision reads CMPL 2 us after each DAC
+       step: a part 4 sigma off near a bound drives CMP with 11 nA, and CMP's capacitance may
+       not swing in time.
+     - high
+     - CMP carries only two mirror drains, a 1/1 um inverter gate and a 0.3 um clamp
+       (about 15 fF), so 11 nA moves it 0.7 V/us.
+     - not yet covered: a transient trip bench that steps from the previous code and reads CMPL
+       at the sampling edge is listed in signoff/pending.
+   * - R2-2
+     - Rows the specification holds on the extracted core (RES error, sense error, phase margin)
+       are judged on the schematic, in a configuration of kind models.
+     - high
+     - the drawn sense_core gets its own configuration of kind analog with DRC, LVS and the
+       reg, sense, stab and startup benches on its extracted netlist.
+     - not built yet: listed in signoff/pending until the layout lands.

@@ -1,0 +1,18 @@
+* startup fake, late drift
+
+.subckt strap_analog VDD VDDL VSS VREF IBIAS RES ENA D7 D6 D5 D4 D3 D2 D1 D0 CMPL
+
+* count time since ENA rose, 1 V per us; the resistor only sets the start at 0 V
+bclock VSS elapsed i = 1u * u(v(ENA) - 0.5 * v(VDDL))
+cclock elapsed VSS 1p
+rclock elapsed VSS 1e15
+
+* raise RES to VREF - 1 mV with a 5 us time constant, then from 60 us lower it by 1 mV per us,
+* so it leaves the window at 73 us and stays out to the end
+bres RES VSS v = (v(VREF) - 0.001) * (1 - exp(-v(elapsed) / 5)) - 0.001 * max(0, v(elapsed) - 60)
+
+* sink IBIAS, drive CMPL
+rbias IBIAS VSS 500k
+rcmpl CMPL VSS 1meg
+
+.ends strap_analog

@@ -1,0 +1,32 @@
+* conv and idd fake, strap comparator
+
+.subckt strap_analog VDD VDDL VSS VREF IBIAS RES ENA D7 D6 D5 D4 D3 D2 D1 D0 CMPL
+
+* make the enable a 0 or 1 level with a 10 ns time constant, so RES charges its load gently
+bstep step VSS v = u(v(ENA) - 0.5 * v(VDDL))
+rstep step on 1k
+con on VSS 10p
+
+* hold RES at VREF while enabled; the source returns to VSS, so C dV/dt stays out of VDD
+bhold hold VSS v = v(VREF) * v(on)
+vsen hold RES 0
+
+* decode the DAC code from the logic-level bits
+bcode code VSS v = 128 * u(v(D7) - 0.5 * v(VDDL)) + 64 * u(v(D6) - 0.5 * v(VDDL))
++ + 32 * u(v(D5) - 0.5 * v(VDDL)) + 16 * u(v(D4) - 0.5 * v(VDDL)) + 8 * u(v(D3) - 0.5 * v(VDDL))
++ + 4 * u(v(D2) - 0.5 * v(VDDL)) + 2 * u(v(D1) - 0.5 * v(VDDL)) + u(v(D0) - 0.5 * v(VDDL))
+
+* raise CMPL while I(RES) / 16 exceeds the code's current, code x 15.625 nA; 10 ns edge
+bcmp cmp VSS v = v(VDDL) * u(i(vsen) / 16 - 15.625n * v(code))
+rcmp cmp CMPL 1k
+ccmp CMPL VSS 10p
+
+* draw from VDD the 30.1 kOhm strap's current, which the idd bench subtracts, plus 20 uA
+* enabled or 0.3 uA disabled; draw from VDDL 1 uA enabled or 0.08 uA disabled
+bvdd VDD VSS i = v(RES) / 30.1k + 0.3u + 19.7u * v(on)
+bvddl VDDL VSS i = 0.08u + 0.92u * v(on)
+
+* sink IBIAS
+rbias IBIAS VSS 500k
+
+.ends strap_analog

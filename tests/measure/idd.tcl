@@ -1,0 +1,30 @@
+# idd bench known answers
+
+source [file join $root tests measure lib bench.tcl]
+set cases [file join $root tests cases]
+
+# run a comparator fake on the 30.1 kOhm strap: code 7, so DONE and the fall of ENA come at
+# the 80.5 us edge. ENA rose at the 4.5 us edge, EN at 2.2008 us, and the bridges add the same
+# few ns to each edge. The fake draws V(RES) / 30.1 kOhm, which the bench subtracts, plus
+# 20 uA from VDD while enabled and 0.3 uA while not, and from VDDL 1 uA or 0.08 uA.
+#   idd_ua      = 0.3 + 19.7 x (80.5 - 4.5) / (80.5 - 2.2008) = 19.421
+#   off_vdd_ua  = 0.3, off_vddl_ua = 0.08 (8 to 18 us after DONE, ENA low)
+puts "  running idd with known supply currents"
+set run [bench_run idd idd_known -fake [file join $cases strap_comparator.spice]]
+set fixture "VDD also feeds the IBIAS fixture's mirror, its 1 uA reference and the 1 uA it delivers, so the bench reads 2 uA over the block's own current"
+known $run "idd, 20 uA enabled" idd_ua 19.421 0.05 -miss $fixture
+known $run "idd, 0.3 uA disabled" off_vdd_ua 0.300 0.01 -miss $fixture
+known $run "idd, 0.08 uA from VDDL" off_vddl_ua 0.080 0.002
+
+# run logic that never raises DONE, then no analog netlist
+puts "  running idd with stuck logic and with a missing netlist"
+set vvp [file join $work stuck_ctrl.vvp]
+if {[catch {exec iverilog -g2012 -Wall -o $vvp [file join $cases stuck_ctrl.sv] 2>@1} message]} {
+    result "idd, stuck logic compiles" 0 "($message)"
+} else {
+    set run [bench_run idd idd_stuck -fake [file join $cases strap_comparator.spice] \
+        -swap [list {$ROOT/build/rtl/strap_ctrl.vvp} $vvp]]
+    refused $run "idd, DONE never rises" {idd_ua off_vdd_ua off_vddl_ua}
+}
+set run [bench_run idd idd_missing -fake [file join $cases no_such_netlist.spice]]
+refused $run "idd, missing netlist" {idd_ua off_vdd_ua off_vddl_ua}

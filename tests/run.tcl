@@ -1,0 +1,100 @@
+#!/usr/bin/env tclsh
+# project tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests]
+file mkdir $work
+set passed 0
+set failed 0
+set misses {}
+
+proc result {name good {detail ""}} {
+    global passed failed
+    if {$good} {
+        incr passed
+        puts "  pass  $name"
+    } else {
+        incr failed
+        puts "  FAIL  $name $detail"
+    }
+}
+
+# port order of every leaf, as strap_analog and the benches wire them
+set ports {
+    bias       {VDD VSS IBIAS ENH VBN VBNC VBP IDREF}
+    reg_ota    {VDD VSS VREF RES PG VBN VBNC ENH}
+    sense_core {VDD VSS PG RES ISR VBP ENH}
+    sense_div  {VDD VSS ISR ISNS VBNC}
+    idac       {VDD VSS IDREF BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 IDAC}
+    icmp       {VDD VSS IDAC ISNS VBN VBP ENH CMPO}
+    ls_up      {VDDL VDD VSS A Y YB}
+    ls_dn      {VDD VDDL VSS A Y}
+}
+puts "netlists"
+dict for {cell want} $ports {
+    set path [file join $root build netlist $cell.spice]
+    if {![file exists $path]} {
+        result "netlist $cell" 0 "(missing $path)"
+        continue
+    }
+    set fd [open $path r]
+    set text [read $fd]
+    close $fd
+    set got {}
+    regexp -line {^\.subckt\s+\S+\s+(.*)$} $text -> got
+    result "netlist $cell ports" [expr {[string trim $got] eq $want}] "(got '$got')"
+    result "netlist $cell devices resolved" [expr {![string match "*IS MISSING*" $text]}]
+}
+
+# every instance in strap_analog names a leaf with its port count
+puts "strap_analog"
+set fd [open [file join $root netlist strap_analog.spice] r]
+set text [read $fd]
+close $fd
+set wrong {}
+foreach line [split $text \n] {
+    if {![regexp {^x\S+\s+(.*)\s+(\S+)$} $line -> nets cell]} continue
+    if {![dict exists $ports $cell] || [llength $nets] != [llength [dict get $ports $cell]]} {
+        lappend wrong $cell
+    }
+}
+result "strap_analog instances match the leaves" [expr {[llength $wrong] == 0}] "($wrong)"
+
+# sequencer bench in Icarus
+puts "strap_ctrl bench"
+set vvp [file join $work strap_ctrl_tb.vvp]
+if {[catch {exec iverilog -g2012 -Wall -o $vvp [file join $root rtl strap_ctrl.sv] \
+        [file join $root tests rtl strap_ctrl_tb.sv] 2>@1} message]} {
+    result "strap_ctrl bench compiles" 0 "($message)"
+} else {
+    catch {exec vvp -n $vvp 2>@1} log
+    set ok [regexp -line {^(\d+) passed, (\d+) failed$} $log -> bench_pass bench_fail]
+    foreach line [split $log \n] {
+        if {[string match "FAIL*" $line]} { puts "        $line" }
+    }
+    result "strap_ctrl bench ran" $ok
+    if {$ok} {
+        result "strap_ctrl bench: $bench_pass checks pass" [expr {$bench_fail == 0 && $bench_pass > 0}] "($bench_fail failed)"
+    }
+}
+
+# convert refuses bad input with a clear message
+puts "convert arguments"
+foreach {args expect} {abc "strap must be" 10 "strap must be" {107000 5} "RES load"} {
+    set code [catch {exec tclsh [file join $root tools convert.tcl] {*}$args 2>@1} out options]
+    set exit_code [expr {$code ? [lindex [dict get $options -errorcode] end] : 0}]
+    result "convert $args refused" [expr {$exit_code == 2 && [string match "*$expect*" $out]}] "(exit $exit_code: $out)"
+}
+
+# known-answer tests of the benches' own measurements
+foreach script [lsort [glob -nocomplain [file join $root tests measure *.tcl]]] {
+    puts "[file rootname [file tail $script]]"
+    source $script
+}
+
+if {[llength $misses]} {
+    puts "listed misses (cases that fail and stay in, not counted against CI):"
+    foreach miss $misses { puts "  $miss" }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
