@@ -21,7 +21,7 @@ vexp expected 0 {expected}
 
 .control
 stop when v(done) > 0.9
-tran 20n 120u
+tran 0.2u 120u
 meas tran t_en when v(en) = 0.5 rise=1
 meas tran t_done when v(done) = 0.5 rise=1
 let t_done_us = (t_done - t_en) * 1e6

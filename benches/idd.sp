@@ -27,8 +27,8 @@ let idd_ua = (ivdd_avg - ires_avg) * 1e6
 echo "idd_ua = $&idd_ua"
 
 * leakage after DONE, EN still high
-let t1 = t_done + 8e-6
-let t2 = t_done + 18e-6
+let t1 = t_done + 15e-6
+let t2 = t_done + 19e-6
 let ivddl = -i(vddl)
 meas tran ioff_vdd avg ivdd from=$&t1 to=$&t2
 meas tran ioff_vddl avg ivddl from=$&t1 to=$&t2

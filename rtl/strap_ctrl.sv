@@ -3,7 +3,7 @@
 
 module strap_ctrl #(
     parameter int WAIT = 48,
-    parameter int STEP = 4
+    parameter int STEP = 5
 ) (
     input  logic       clk,
     input  logic       en,
@@ -86,7 +86,7 @@ module strap_ctrl #(
           end
         end
 
-        // cmp_sync[1] here holds CMPL as sampled two edges after the DAC moved
+        // cmp_sync[1] here holds CMPL as sampled STEP - 2 edges after the DAC moved
         COMPARE: begin
           if (count != 0) begin
             count <= count - 1'b1;

@@ -1,0 +1,99 @@
+tdyn: decisions in time, each threshold stepped from the previous code at the strap bounds
+.param vref=1.4 rstrap=100000 cload=100p
+.param vdd=3.3 vddl=1.2
+.csparam vddl_c = {vddl}
+.csparam vref_c = {vref}
+
+.include $ROOT/netlist/strap_analog.spice
+.include $ROOT/benches/fixture.spice
+
+* DAC bits through a gate's resistance, each stepping from level a to level b at 1 us
+.param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0 a6=0 a7=0
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
+vb0 d0s 0 pwl(0 {a0} 1u {a0} 1.002u {b0})
+vb1 d1s 0 pwl(0 {a1} 1u {a1} 1.002u {b1})
+vb2 d2s 0 pwl(0 {a2} 1u {a2} 1.002u {b2})
+vb3 d3s 0 pwl(0 {a3} 1u {a3} 1.002u {b3})
+vb4 d4s 0 pwl(0 {a4} 1u {a4} 1.002u {b4})
+vb5 d5s 0 pwl(0 {a5} 1u {a5} 1.002u {b5})
+vb6 d6s 0 pwl(0 {a6} 1u {a6} 1.002u {b6})
+vb7 d7s 0 pwl(0 {a7} 1u {a7} 1.002u {b7})
+rd0 d0s d0 2k
+rd1 d1s d1 2k
+rd2 d2s d2 2k
+rd3 d3s d3 2k
+rd4 d4s d4 2k
+rd5 d5s d5 2k
+rd6 d6s d6 2k
+rd7 d7s d7 2k
+vena ena_s 0 {vddl}
+rena ena_s ena 2k
+xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
+rstrap res 0 {rstrap}
+cload res 0 {cload}
+* CMPL loaded by the synchroniser's first flop
+ccmpl cmpl 0 5f
+
+.save v(cmpl) v(res)
+
+.control
+* codes, and the pin currents at the strap bounds on either side of each threshold (uA)
+let codes = vector(8)
+compose codes values 0 7 14 24 41 65 100 152
+compose below values 0 1.1921 2.6274 4.7921 8.2898 13.4806 20.6651 31.8416
+compose above values 0 2.4743 4.5130 7.8070 12.6955 19.4615 29.9871 45.1301
+let wrong = 0
+let slowest = 0
+let i = 1
+while i lt 8
+  * DAC steps from the previous threshold code; the first code is applied from the start
+  let from = codes[i - 1]
+  if i eq 1
+    let from = codes[1]
+  end
+  let to = codes[i]
+  let bit = 0
+  while bit lt 8
+    let la = floor(from / 2^bit) % 2 * vddl_c
+    let lb = floor(to / 2^bit) % 2 * vddl_c
+    alterparam a{$&bit} = $&la
+    alterparam b{$&bit} = $&lb
+    let bit = bit + 1
+  end
+  let side = 0
+  while side lt 2
+    * strap for the bound current: below must read 0 three clocks after the step, above 1
+    if side eq 0
+      let ipin = below[i] * 1e-6
+    else
+      let ipin = above[i] * 1e-6
+    end
+    let r = vref_c / ipin
+    alterparam rstrap = $&r
+    reset
+    tran 20n 4.2u
+    meas tran cmpl_at find v(cmpl) at=3.95u
+    let got = cmpl_at gt (vddl_c / 2)
+    if got ne side
+      let wrong = wrong + 1
+      echo "threshold $&i, pin $&ipin A: CMPL $&cmpl_at V at the decision, wrong"
+    end
+    if (side eq 0) and (i ne 1)
+      let half = vddl_c / 2
+      meas tran t_cross when v(cmpl) = half fall=last
+      let t_dec = (t_cross - 1e-6) * 1e6
+      echo "threshold $&i below: CMPL falls $&t_dec us after the step"
+      if t_dec gt slowest
+        let slowest = t_dec
+      end
+    end
+    setplot const
+    let side = side + 1
+  end
+  let i = i + 1
+end
+let tdyn_ok = wrong eq 0
+echo "decide_us = $&slowest"
+echo "tdyn_ok = $&tdyn_ok"
+.endc
+.end

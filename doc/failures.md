@@ -28,3 +28,54 @@ now runs downward with a nodeset on X and GC, and the bench prints the current i
 reltol = 1e-6 made a fresh operating point fail gmin and source stepping, and ngspice fell back to a
 transient operating point without an error. reltol stays at 1e-4; the ratio's precision is checked
 by the printed current imbalance.
+
+## reg_ota: a nulling resistor of a few kOhm left 23 degrees
+With Rz of a few kOhm the loop had 23 degrees at 1.21 MOhm and 100 pF (unity gain 28 kHz). At
+0.145 uA a unit the pass device's gm/I is 13 /V, not about 30, so its pole sits near 24 kHz. Rz is
+now 200 kOhm, a left-half-plane zero near that pole, giving at least 58 degrees at every corner in
+the cell's own bench.
+
+## reg_ota: Rz in rhigh failed at ss cold
+A 200 kOhm rhigh resistor gave 12.7 degrees and 3 dB of gain margin at 1.21 MOhm and 1 pF, ss cold:
+the wcs corner and -40 C raise rhigh to about 290 kOhm while gm1 rises too. Rz is rsil, whose
+positive temperature coefficient follows the pass device's 1/gm.
+
+## reg_ota: no room for the tail cascode
+The input pair's VGS is 1.02 to 1.1 V, so the tail node sits at 0.27 to 0.33 V, against about
+0.6 V that a VBNC cascode needs. The tail is three plain unit copies from VBN; the VBNC port is
+kept for the plan's port list and drives nothing inside the cell.
+
+## reg_ota: a slew boost overshot
+A boost that compared a copy of the input current with one unit and pulled 4 uA from PG made
+start-up three times faster, but RES overshot by 71 to 110 mV at 30.1 kOhm (detector delay and the
+charge held on Cc). It was dropped; start-up meets the locked rows without it.
+
+## idac: slow settling with 0.5/20 units
+Code 100 to 152 took 2.3 us at tt: bits turning on dip the shared gate line by 27 mV, and the line
+recovers with its gate capacitance over the reference gm. Units of 0.5/10 halve the gate area and
+settle in 0.74 us at tt and 0.90 us at ff.
+
+## idac: 319 repeated unit instances
+With one instance per unit the bench took 2 min 15 s and its operating point failed. Each bit is
+one kit device with m = 2^b; the kit draws one mismatch for all copies, scaled by 1/sqrt(m), so
+the sigma figures are pessimistic.
+
+## Whole circuit: the DC operating point failed
+The first operating points of the whole analog failed gmin and source stepping and fell back to a
+transient operating point without an error, leaving the bias off and RES at 2.6 V. Two causes: the
+bench's IBIAS mirror had its output gate on the wrong node, and the default gmin of 1e-12 S with
+nodes that float while the analog is off. The fixture's mirror is mended, and every run now uses
+gmin = 1e-15, itl1 = 500 and rshunt = 1e12 (3 pA at 3 V on any node).
+
+## sense and thresh: an ideal current sink at RES
+With the pin current forced by an ideal sink, operating points failed (the sink drives RES far
+negative before the loop holds it). Both benches now set the pin current with a strap resistor
+and compute it as V(RES) / R.
+
+## icmp: 5.7 us to decide with 11 nA of overdrive
+The second review's case: at 109 nA an 11 nA overdrive took 5.7 us to flip CMPO, against 2 us in
+the plan's sequence. About 1.5 us is the input mirrors' gate settling and the rest is CMP swinging
+1.65 V through about 27 fF. CMP is now clamped to the threshold of a replica of its inverter by two
+diode-connected devices, the input mirrors are 4/20 (half the gate area, trip sigma still far
+inside its bound), and the sequencer reads CMPL sampled three clocks after the DAC moves (STEP = 5,
+EN to DONE at most 86 us). 11 nA now decides in 3.7 us and the strap bounds in 1.1 us at tt.
