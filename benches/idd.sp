@@ -14,7 +14,7 @@ cload res 0 {cload}
 .save v(done) v(en) v(res) i(vdd) i(vddl)
 
 .control
-tran 20n 100u
+tran 0.1u 110u
 meas tran t_en when v(en) = 0.5 rise=1
 meas tran t_done when v(done) = 0.5 rise=1
 
@@ -27,8 +27,8 @@ let idd_ua = (ivdd_avg - ires_avg) * 1e6
 echo "idd_ua = $&idd_ua"
 
 * leakage after DONE, EN still high
-let t1 = t_done + 15e-6
-let t2 = t_done + 19e-6
+let t1 = t_done + 10e-6
+let t2 = t_done + 20e-6
 let ivddl = -i(vddl)
 meas tran ioff_vdd avg ivdd from=$&t1 to=$&t2
 meas tran ioff_vddl avg ivddl from=$&t1 to=$&t2

@@ -8,7 +8,7 @@ set cases [file join $root tests cases]
 # few ns to each edge. The fake draws V(RES) / 30.1 kOhm, which the bench subtracts, plus
 # 20 uA from VDD while enabled and 0.3 uA while not, and from VDDL 1 uA or 0.08 uA.
 #   idd_ua      = 0.3 + 19.7 x (80.5 - 4.5) / (80.5 - 2.2008) = 19.421
-#   off_vdd_ua  = 0.3, off_vddl_ua = 0.08 (8 to 18 us after DONE, ENA low)
+#   off_vdd_ua  = 0.3, off_vddl_ua = 0.08 (10 to 20 us after DONE, ENA low)
 puts "  running idd with known supply currents"
 set run [bench_run idd idd_known -fake [file join $cases strap_comparator.spice]]
 set fixture "VDD also feeds the IBIAS fixture's mirror, its 1 uA reference and the 1 uA it delivers, so the bench reads 2 uA over the block's own current"
