@@ -31,7 +31,8 @@ let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac f_reg when tdb = 0 fall=1
 meas ac ph_reg find tph at=f_reg
-let reg_pm_deg = 180 + ph_reg
+* a loop of the wrong sign starts at +180 degrees: take its phase from there, so its margin is negative
+let reg_pm_deg = 180 + ph_reg - 360 * (tph[0] gt 90)
 let reg_fu_khz = f_reg / 1000
 echo "reg_fu_khz = $&reg_fu_khz"
 echo "reg_pm_deg = $&reg_pm_deg"
@@ -51,7 +52,7 @@ let tsm = mag(ts)
 let tsph = 180 / pi * cph(ts)
 meas ac f_sns when tsm = 1 fall=1
 meas ac ph_sns find tsph at=f_sns
-let sns_pm_deg = 180 + ph_sns
+let sns_pm_deg = 180 + ph_sns - 360 * (tsph[0] gt 90)
 let sns_fu_mhz = f_sns / 1e6
 echo "sns_fu_mhz = $&sns_fu_mhz"
 echo "sns_pm_deg = $&sns_pm_deg"

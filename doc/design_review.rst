@@ -27,8 +27,8 @@ on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --c
      - First compare: with dac = 0 during the wait, the comparator's NMOS diode is unbiased and
        the 1.21 MOhm straps read 1.
      - high
-     - dac = CODE_1 from ena and through the wait; STEP = 4, the decision uses CMPL sampled 2 us
-       after the DAC moved.
+     - dac = CODE_1 from ena and through the wait; STEP = 5 (R2-1), the decision uses CMPL
+       sampled 3 us after the DAC moved.
      - convert rows at 1197.9, 1210 and 1222.1 kOhm; the strap_ctrl bench in tests/rtl checks
        dac during the wait.
    * - DR3
@@ -84,10 +84,13 @@ on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --c
        step: a part 4 sigma off near a bound drives CMP with 11 nA, and CMP's capacitance may
        not swing in time.
      - high
-     - CMP carries only two mirror drains, a 1/1 um inverter gate and a 0.3 um clamp
-       (about 15 fF), so 11 nA moves it 0.7 V/us.
-     - not yet covered: a transient trip bench that steps from the previous code and reads CMPL
-       at the sampling edge is listed in signoff/pending.
+     - The case held: 11 nA took 5.7 us. CMP is now clamped to the threshold of a replica
+       inverter, the input mirrors are 4/20, and CMPL is read as sampled three clocks after the
+       DAC moved (STEP = 5, EN to DONE at most 86 us). 11 nA now decides in 3.7 us.
+     - rows trip_dynamic and trip_dynamic_mismatch (bench tdyn: each threshold stepped from
+       the previous code, pin current at the strap bounds either side, CMPL read at 2.95 us
+       after the step, nominal and 30 mismatch samples); icmp's own bench prints the decision
+       time at 11 nA. Result at tt: every decision right, slowest 1.1 us.
    * - R2-2
      - Rows the specification holds on the extracted core (RES error, sense error, phase margin)
        are judged on the schematic, in a configuration of kind models.

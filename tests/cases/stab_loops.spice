@@ -1,0 +1,59 @@
+* stab fake, two-pole loops
+
+.subckt strap_analog VDD VDDL VSS VREF IBIAS RES ENA D7 D6 D5 D4 D3 D2 D1 D0 CMPL
+
+* build the regulation loop in an instance xreg, whose node vr the bench probes;
+* a = sqrt((1 + 100^2) (1 + 1^2)) puts |T| = 1 at 100 kHz, margin 180 - 89.427 - 45 = 45.573 deg
+xreg VSS VREF RES stab_reg a=141.42843 fp1=1k fp2=100k polarity=1
+
+* build the sense loop in an instance xcore, whose nodes x and xg the bench probes;
+* a = sqrt((1 + 200^2) (1 + 1/3)) puts |T| = 1 at 2 MHz, margin 180 - 89.714 - 30 = 60.286 deg
+xcore VSS RES stab_core a=230.94300 fp1=10k fp2=3.4641016meg polarity=1
+
+* tie off the logic side
+rcmpl CMPL VSS 1meg
+rbias IBIAS VSS 500k
+
+.ends strap_analog
+
+* RES = T (VR - RES) with T = a / ((1 + s / 2 pi fp1) (1 + s / 2 pi fp2))
+.subckt stab_reg VSS VREF RES a=1 fp1=1k fp2=100k polarity=1
+
+* filter VREF into VR, 40 kHz, so a bench that takes VREF for VR reads a wrong loop
+rvr VREF vr 4meg
+cvr vr VSS 1p
+
+* amplify the error with the first pole
+gerr VSS n1 vr RES {polarity * 1m}
+r1 n1 VSS {a * 1k}
+c1 n1 VSS {1 / (6.2831853 * fp1 * a * 1k)}
+
+* buffer into the second pole
+ebuf n2s VSS n1 VSS 1
+r2 n2s n2 10k
+c2 n2 VSS {1 / (6.2831853 * fp2 * 10k)}
+
+* drive RES without loss
+eout RES VSS n2 VSS 1
+.ends stab_reg
+
+* X = -T (XG - RES) with T = a / ((1 + s / 2 pi fp1) (1 + s / 2 pi fp2))
+.subckt stab_core VSS RES a=1 fp1=10k fp2=1meg polarity=1
+
+* join X to the amplifier input through the 30 Ohm strip; load the input with 2 kOhm and
+* 0.1 pF, so the current injection weighs as much as the voltage injection
+rstrip x xg 30
+rg xg VSS 2k
+cg xg VSS 0.1p
+
+* amplify XG - RES with the first pole
+gamp VSS o xg RES 1m
+ro o VSS {a * 1k}
+co o VSS {1 / (6.2831853 * fp1 * a * 1k)}
+
+* pull X down from the amplifier output; the probe joins X and XG (the strip carries
+* nothing), so rx || rg = 1 kOhm and cx + cg set the gain and fp2
+gcas x VSS o VSS {polarity * 1m}
+rx x VSS 2k
+cx x VSS {1 / (6.2831853 * fp2 * 1k) - 0.1p}
+.ends stab_core

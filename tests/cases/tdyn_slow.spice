@@ -1,0 +1,24 @@
+* tdyn fake, slow at code 41
+
+.subckt strap_analog VDD VDDL VSS VREF IBIAS RES ENA D7 D6 D5 D4 D3 D2 D1 D0 CMPL
+
+* hold RES at VREF
+ehold hold VSS VREF VSS 1
+vsen hold RES 0
+
+* decode the DAC code from the logic-level bits
+bcode code VSS v = 128 * u(v(D7) - 0.5 * v(VDDL)) + 64 * u(v(D6) - 0.5 * v(VDDL))
++ + 32 * u(v(D5) - 0.5 * v(VDDL)) + 16 * u(v(D4) - 0.5 * v(VDDL)) + 8 * u(v(D3) - 0.5 * v(VDDL))
++ + 4 * u(v(D2) - 0.5 * v(VDDL)) + 2 * u(v(D1) - 0.5 * v(VDDL)) + u(v(D0) - 0.5 * v(VDDL))
+
+* aim CMPL at VDDL while I(RES) / 16 exceeds code x 15.625 nA
+baim aim VSS v = v(VDDL) * u(i(vsen) / 16 - 15.625n * v(code))
+
+* settle CMPL on the aim with tau = 4.5 us at code 41, 0.2 us elsewhere
+ccmpl CMPL VSS 100p
+bsettle VSS CMPL i = 100p * (v(aim) - v(CMPL)) / (abs(v(code) - 41) < 0.5 ? 4.5u : 0.2u)
+
+* sink IBIAS
+rbias IBIAS VSS 500k
+
+.ends strap_analog

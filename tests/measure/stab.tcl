@@ -1,0 +1,45 @@
+# stab bench known answers
+
+source [file join $root tests measure lib bench.tcl]
+set cases [file join $root tests cases]
+
+# Each fake loop is T = a / ((1 + j x1) (1 + j x2)), x = f / fpole, with a set so that |T| = 1
+# at the wanted crossover: a = sqrt((1 + x1^2) (1 + x2^2)). The phase margin is then
+# 180 - atan(x1) - atan(x2) in degrees. A crossover twice as high would give 26.9 and 41.0 deg,
+# and a phase of the wrong sign 314.4 and 299.7 deg. The sense crossover falls between points
+# of the bench's sweep, so its interpolation costs up to 0.1 % in frequency and a few
+# thousandths of a degree.
+
+# run two-pole loops of known margin
+#   regulation: poles 1 kHz and 100 kHz, crossover 100 kHz: x1 = 100, x2 = 1
+#     a = sqrt(10001 x 2) = 141.42843
+#     reg_pm_deg = 180 - 89.42706 - 45 = 45.57294
+#   sense: poles 10 kHz and 2 MHz x sqrt(3), crossover 2 MHz: x1 = 200, x2 = 1 / sqrt(3)
+#     a = sqrt(40001 x 4 / 3) = 230.94300
+#     sns_pm_deg = 180 - 89.71352 - 30 = 60.28648
+#   The sense fake splits its 1 kOhm node into 2 kOhm on either side of the probe, so a bench
+#   that used the voltage injection alone would read twice the gain. The regulation fake
+#   filters VREF into VR at 40 kHz, so a bench that took VREF for VR would read another loop.
+puts "  running stab with two-pole loops"
+set run [bench_run stab stab_known -fake [file join $cases stab_loops.spice]]
+known $run "stab, regulation crossover" reg_fu_khz 100.0 0.5
+known $run "stab, regulation two-pole loop" reg_pm_deg 45.573 0.05
+known $run "stab, sense crossover" sns_fu_mhz 2.0 0.01
+known $run "stab, sense two-pole loop" sns_pm_deg 60.286 0.05
+
+# run loops of gain 0.5: no crossover, so no margin
+puts "  running stab with loop gains below 1"
+set run [bench_run stab stab_no_crossover -fake [file join $cases stab_no_crossover.spice]]
+refused $run "stab, no crossover" {reg_fu_khz reg_pm_deg sns_fu_mhz sns_pm_deg}
+
+# run the same loops with positive feedback: T = -a / (...), whose phase at the crossover is
+# -180 - 134.42706 and -180 - 119.71352 deg, so the margins are -134.427 and -119.714 deg
+puts "  running stab with positive feedback"
+set run [bench_run stab stab_wrong_sign -fake [file join $cases stab_wrong_sign.spice]]
+known $run "stab, regulation loop of the wrong sign" reg_pm_deg -134.427 0.05
+known $run "stab, sense loop of the wrong sign" sns_pm_deg -119.714 0.05
+
+# run without the analog netlist
+puts "  running stab with a missing netlist"
+set run [bench_run stab stab_missing -fake [file join $cases no_such_netlist.spice]]
+refused $run "stab, missing netlist" {reg_fu_khz reg_pm_deg sns_fu_mhz sns_pm_deg}

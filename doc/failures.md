@@ -79,3 +79,10 @@ the plan's sequence. About 1.5 us is the input mirrors' gate settling and the re
 diode-connected devices, the input mirrors are 4/20 (half the gate area, trip sigma still far
 inside its bound), and the sequencer reads CMPL sampled three clocks after the DAC moves (STEP = 5,
 EN to DONE at most 86 us). 11 nA now decides in 3.7 us and the strap bounds in 1.1 us at tt.
+
+## startup: time step too small at ss cold with 100 pF
+At ss cold with 100 pF on RES, the start-up transient stopped a few nanoseconds after the enable
+edge with "timestep too small", naming a different node each time bench capacitors were added.
+Gear integration with the default truncation-error factor (trtol = 7) took steps that the next
+iteration could not meet. trtol = 1 runs it through, with the same figures as trapezoidal
+integration and reltol = 1e-3 gave (settle 64.6 us); it costs about 10 % more time in conv.
