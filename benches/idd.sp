@@ -14,7 +14,7 @@ cload res 0 {cload}
 .save v(done) v(en) v(res) i(vdd) i(vddl)
 
 .control
-tran 0.1u 110u
+tran 0.1u 120u
 meas tran t_en when v(en) = 0.5 rise=1
 meas tran t_done when v(done) = 0.5 rise=1
 

@@ -20,7 +20,8 @@ on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --c
        slews at about 18 mV/us, so RES is far below VREF at the first compare.
      - high
      - reg_ota pair long-L in strong inversion, tail 3 uA, Cc 25 pF; WAIT taken from the start-up
-       bench.
+       bench at ss cold: 56 clocks, since at 48 the 1.21 MOhm straps with 100 pF read 1 there
+       (the load was still charging at the first decision).
      - startup rows (peak_mv, settle_us) and the printed ready_us; convert rows at 107 kOhm and
        1.21 MOhm. Result: see the README's table.
    * - DR2
@@ -86,7 +87,7 @@ on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --c
      - high
      - The case held: 11 nA took 5.7 us. CMP is now clamped to the threshold of a replica
        inverter, the input mirrors are 4/20, and CMPL is read as sampled three clocks after the
-       DAC moved (STEP = 5, EN to DONE at most 86 us). 11 nA now decides in 3.7 us.
+       DAC moved (STEP = 5; with WAIT = 56, EN to DONE at most 94 us). 11 nA now decides in 3.7 us.
      - rows trip_dynamic and trip_dynamic_mismatch (bench tdyn: each threshold stepped from
        the previous code, pin current at the strap bounds either side, CMPL read at 2.95 us
        after the step, nominal and 30 mismatch samples); icmp's own bench prints the decision

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module strap_ctrl #(
-    parameter int WAIT = 48,
+    parameter int WAIT = 56,
     parameter int STEP = 5
 ) (
     input  logic       clk,

@@ -1,5 +1,9 @@
 * conv and idd fake, strap comparator
 
+* its ideal steps need the simulator's default charge tolerance; the sign-off's 1e-18 C,
+* set for the kit's resistor models, stalls the time step at every step of a B source
+.option chgtol=1e-14
+
 .subckt strap_analog VDD VDDL VSS VREF IBIAS RES ENA D7 D6 D5 D4 D3 D2 D1 D0 CMPL
 
 * make the enable a 0 or 1 level with a 10 ns time constant, so RES charges its load gently

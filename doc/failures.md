@@ -78,11 +78,20 @@ the plan's sequence. About 1.5 us is the input mirrors' gate settling and the re
 1.65 V through about 27 fF. CMP is now clamped to the threshold of a replica of its inverter by two
 diode-connected devices, the input mirrors are 4/20 (half the gate area, trip sigma still far
 inside its bound), and the sequencer reads CMPL sampled three clocks after the DAC moves (STEP = 5,
-EN to DONE at most 86 us). 11 nA now decides in 3.7 us and the strap bounds in 1.1 us at tt.
+EN to DONE at most 94 us with the wait below). 11 nA now decides in 3.7 us and the strap bounds in 1.1 us at tt.
 
-## startup: time step too small at ss cold with 100 pF
-At ss cold with 100 pF on RES, the start-up transient stopped a few nanoseconds after the enable
-edge with "timestep too small", naming a different node each time bench capacitors were added.
-Gear integration with the default truncation-error factor (trtol = 7) took steps that the next
-iteration could not meet. trtol = 1 runs it through, with the same figures as trapezoidal
-integration and reltol = 1e-3 gave (settle 64.6 us); it costs about 10 % more time in conv.
+## startup and conv: time step too small at the enable edge
+At ss cold with 100 pF and at ff hot, start-up and conversion transients stopped a few
+nanoseconds after the enable edge with "timestep too small", naming a different node each time
+bench capacitors were added. The trouble was the soft-start resistor: replacing the rhigh device
+by a plain resistor (as a diagnosis only) made the runs pass. Its model's internal charges are far
+below ngspice's default charge tolerance (chgtol = 1e-14 C, 10 fF at 1 V), which the enable step
+across the resistor upset. Every run now uses chgtol = 1e-18; trapezoidal integration and trtol = 1
+each mended one corner and broke another.
+
+## conv: 1.21 MOhm straps with 100 pF read 1 at ss cold
+With WAIT = 48 the first decision came 52 us after ENH. At ss cold the 100 pF load was then still
+charging, so the pin current was 1.5 to 1.6 uA against 1.16 uA, and the lagging sense path put
+ISNS above the first threshold: the three 1.21 MOhm straps read 1. The start-up bench at ss cold
+gives ready_us = 61 us, and WAIT is now 56 clocks, taken from it: the first decision reads CMPL
+about 60 us after ENH. EN to DONE is at most 94 us.
