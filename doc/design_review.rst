@@ -43,7 +43,7 @@ on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --c
      - Sigma budget set at threshold 7 while threshold 1 binds (3x the gm/I at 109 nA).
      - medium
      - mirrors of the low-current path sized for matching at t1: sense_div 12/12 units,
-       icmp 8/20 mirrors, DAC units and IDREF 80 um2 and more.
+       icmp 4/20 mirrors, DAC units and IDREF 80 um2 and more.
      - trip1_sigma .. trip7_sigma rows and the margin goals.
    * - DR5
      - CI time: 192 conversions of unknown length.

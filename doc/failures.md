@@ -95,3 +95,10 @@ charging, so the pin current was 1.5 to 1.6 uA against 1.16 uA, and the lagging 
 ISNS above the first threshold: the three 1.21 MOhm straps read 1. The start-up bench at ss cold
 gives ready_us = 61 us, and WAIT is now 56 clocks, taken from it: the first decision reads CMPL
 about 60 us after ENH. EN to DONE is at most 94 us.
+
+## conv: 35 s of CPU a run against the plan's 25 s
+One conv run at tt (107 kOhm, 100 pF, `make convert`) took 34.8 s of CPU. The cause is the charge
+tolerance that the soft-start resistor's model needs (the entry on the enable edge above): the same
+run takes 26 s at chgtol = 1e-16 and 18 s at 1e-14. Not fixed: the budget is listed in
+signoff/pending; CI's wall time stays inside the plan's concern because conv stops at DONE and the
+runs go eight at a time.
