@@ -14,7 +14,7 @@ cload res 0 {cload}
 .save v(done) v(en) v(res) i(vdd) i(vddl)
 
 .control
-tran 0.1u 120u
+tran 0.1u 150u
 meas tran t_en when v(en) = 0.5 rise=1
 meas tran t_done when v(done) = 0.5 rise=1
 
@@ -26,9 +26,11 @@ meas tran ires_avg avg ires from=$&t_en to=$&t_done
 let idd_ua = (ivdd_avg - ires_avg) * 1e6
 echo "idd_ua = $&idd_ua"
 
-* leakage after DONE, EN still high
-let t1 = t_done + 10e-6
-let t2 = t_done + 20e-6
+* leakage after DONE, EN still high: from 30 us on, when RES and the regulator's Miller
+* capacitor, which RES discharges through the PG pull-up, have settled (30.1 kOhm with
+* 125 pF is 3.8 us; at 10 us the tail still draws 1.4 uA from VDD)
+let t1 = t_done + 30e-6
+let t2 = t_done + 50e-6
 let ivddl = -i(vddl)
 meas tran ioff_vdd avg ivdd from=$&t1 to=$&t2
 meas tran ioff_vddl avg ivddl from=$&t1 to=$&t2

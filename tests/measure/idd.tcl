@@ -9,7 +9,7 @@ set cases [file join $root tests cases]
 # V(RES) / 30.1 kOhm, which the bench subtracts, plus 20 uA from VDD while enabled and 0.3 uA
 # while not, and from VDDL 1 uA or 0.08 uA.
 #   idd_ua      = 0.3 + 19.7 x (95.5 - 4.5) / (95.5 - 2.2008) = 19.515
-#   off_vdd_ua  = 0.3, off_vddl_ua = 0.08 (10 to 20 us after DONE, ENA low)
+#   off_vdd_ua  = 0.3, off_vddl_ua = 0.08 (30 to 50 us after DONE, ENA low)
 puts "  running idd with known supply currents"
 set run [bench_run idd idd_known -fake [file join $cases strap_comparator.spice]]
 known $run "idd, 20 uA enabled" idd_ua 19.515 0.05

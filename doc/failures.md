@@ -102,3 +102,11 @@ tolerance that the soft-start resistor's model needs (the entry on the enable ed
 run takes 26 s at chgtol = 1e-16 and 18 s at 1e-14. Not fixed: the budget is listed in
 signoff/pending; CI's wall time stays inside the plan's concern because conv stops at DONE and the
 runs go eight at a time.
+
+## idd: 1.4 uA from VDD after DONE, against the plan's 0.5 uA
+The first `bash .ci/run` read 1.43 uA from VDD 10 to 20 us after DONE on the 30.1 kOhm strap
+(tt, schematic). An operating point of the whole circuit with ENA low draws 2 nA from VDD, so it
+was no leakage: after power-down RES falls through the strap, and the regulator's 25 pF Miller
+capacitor, from PG (held at VDD by its pull-up) to RES, discharges with it, drawing C dV/dt from
+VDD for a few time constants of 30.1 kOhm and 125 pF. The bench read that tail. idd now reads the
+window 30 to 50 us after DONE and runs to 150 us: 0.043 uA at tt.
