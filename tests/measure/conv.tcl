@@ -38,13 +38,6 @@ known $run "conv, double gain, seven steps" t_done_us 93.303 0.05
 
 # run logic that never raises DONE, then no analog netlist
 puts "  running conv with stuck logic and with a missing netlist"
-set vvp [file join $work stuck_ctrl.vvp]
-if {[catch {exec iverilog -g2012 -Wall -o $vvp [file join $cases stuck_ctrl.sv] 2>@1} message]} {
-    result "conv, stuck logic compiles" 0 "($message)"
-} else {
-    set run [bench_run conv conv_stuck -fake [file join $cases strap_comparator.spice] \
-        -swap [list {$ROOT/build/rtl/strap_ctrl.vvp} $vvp]]
-    refused $run "conv, DONE never rises" {t_done_us}
-}
+refused_stuck conv {t_done_us}
 set run [bench_run conv conv_missing -fake [file join $cases no_such_netlist.spice]]
 refused $run "conv, missing netlist" {code ok t_done_us}

@@ -18,13 +18,6 @@ known $run "idd, 0.08 uA from VDDL" off_vddl_ua 0.080 0.002
 
 # run logic that never raises DONE, then no analog netlist
 puts "  running idd with stuck logic and with a missing netlist"
-set vvp [file join $work stuck_ctrl.vvp]
-if {[catch {exec iverilog -g2012 -Wall -o $vvp [file join $cases stuck_ctrl.sv] 2>@1} message]} {
-    result "idd, stuck logic compiles" 0 "($message)"
-} else {
-    set run [bench_run idd idd_stuck -fake [file join $cases strap_comparator.spice] \
-        -swap [list {$ROOT/build/rtl/strap_ctrl.vvp} $vvp]]
-    refused $run "idd, DONE never rises" {idd_ua off_vdd_ua off_vddl_ua}
-}
+refused_stuck idd {idd_ua off_vdd_ua off_vddl_ua}
 set run [bench_run idd idd_missing -fake [file join $cases no_such_netlist.spice]]
 refused $run "idd, missing netlist" {idd_ua off_vdd_ua off_vddl_ua}

@@ -194,3 +194,18 @@ proc refused {run label names args} {
     }
     result "$label fails" $good $detail
 }
+
+# Run a whole-circuit bench on the comparator fake with logic that never raises DONE: every
+# figure that needs DONE must be refused.
+proc refused_stuck {bench names} {
+    global root work
+    set cases [file join $root tests cases]
+    set vvp [file join $work stuck_ctrl.vvp]
+    if {[catch {exec iverilog -g2012 -Wall -o $vvp [file join $cases stuck_ctrl.sv] 2>@1} message]} {
+        result "$bench, stuck logic compiles" 0 "($message)"
+        return
+    }
+    set run [bench_run $bench ${bench}_stuck -fake [file join $cases strap_comparator.spice] \
+        -swap [list {$ROOT/build/rtl/strap_ctrl.vvp} $vvp]]
+    refused $run "$bench, DONE never rises" $names
+}
