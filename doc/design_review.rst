@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before design work, by reading and arithmetic only. Each finding below
 names the failing case, its severity, the fix now in the design and the run that covers it. A
 second review of the plan added cases R2-1 and R2-2. "Result at tt" is the figure of the run named,
-on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --corner tt``.
+on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --corner tt`` and by
+the ``signoff run`` of ``bash .ci/run``, which give the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -31,14 +32,15 @@ on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --c
      - dac = CODE_1 from ena and through the wait; STEP = 5 (R2-1), the decision uses CMPL
        sampled 3 us after the DAC moved.
      - convert rows at 1197.9, 1210 and 1222.1 kOhm; the strap_ctrl bench in tests/rtl checks
-       dac during the wait.
+       dac during the wait. Result at tt: every one of them reads 0.
    * - DR3
      - Polarity: a non-inverting shifter into a PMOS switch, or an inverting comparator path,
        reads every strap wrong.
      - high
      - ls_up gives Y and YB, the DAC switch gate is YB (low is on); icmp gives CMPO high when
        ISNS > IDAC, ls_dn follows it, so CMPL = 1 means ISNS > IDAC.
-     - thresh (each trip inside its strap bounds) and the convert rows.
+     - thresh (each trip inside its strap bounds) and the convert rows. Result at tt: trips
+       1.759 to 38.06 uA, each inside its bounds; 96 of 96 conversions right.
    * - DR4
      - Sigma budget set at threshold 7 while threshold 1 binds (3x the gm/I at 109 nA).
      - medium
@@ -67,13 +69,14 @@ on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --c
      - After DONE with EN high, CMP floats and ls_dn can draw crowbar current from VDDL.
      - medium
      - icmp clamps CMP and its inverter output to VSS while ENH is low.
-     - idd prints the VDD and VDDL currents after DONE.
+     - idd prints the VDD and VDDL currents 30 to 50 us after DONE. Result at tt: 0.043 uA
+       from VDD, 0.0003 uA from VDDL.
    * - DR9
      - The soft-start resistor loads VREF while the block is off.
      - medium
      - a series switch opens the soft-start resistor at VREF while ENH is low; its capacitor is
        shorted.
-     - reg prints the VREF pin current while disabled (vref_off_na).
+     - reg prints the VREF pin current while disabled (vref_off_na). Result at tt: 0.003 nA.
    * - DR10
      - Area and kit: Rz near 30 kOhm and a MOhm soft-start resistor are too large in rsil; Cc
        from the phase-margin rule spans 11 to 84 pF.

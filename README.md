@@ -48,7 +48,56 @@ missing, but with VDD missing CMPL is stuck and a conversion would return a wron
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the **schematic** (the leaf cells netlisted from cells/, with junction
+areas and the kit's cparasitic for estimated wire loads); no layout is drawn yet, so none is
+extracted, and the real-number model is not built yet, so none is from a model. Unless a row says
+otherwise, the run is `bash .ci/run` in a clean clone on 2026-12-23: its `signoff run
+signoff/mitre_strap.toml` gave SIGNOFF OPEN, with every failure on signoff/pending. The tt column is
+the worst over the row's conditions at the typical corner; the next column is the worst over tt,
+ss_cold and ff_hot.
+
+| row | limit | tt | worst of three corners | status |
+|---|---|---|---|---|
+| res_error, \|V(RES) - VREF\| | at most 14 mV | 0.996 mV | 2.11 mV, ff_hot | met |
+| res_offset_sigma, 30 samples | at most 4.667 mV | 2.34 mV | 2.35 mV, ff_hot | met |
+| res_window_mv (goal) | at most 14 mV | | 9.17 mV | met |
+| sense_error | at most 1.5 % | 0.113 % | 0.332 %, ff_hot | met |
+| loop_pm | at least 40 deg | 63.9 deg | 58.7 deg, ff_hot, 100 pF, 1.21 MOhm | met |
+| sense_loop_pm | at least 40 deg | 74.1 deg | 72.9 deg, ff_hot, 1 pF, 1.21 MOhm | met |
+| startup_peak | at most 14 mV | 2.82 mV | 7.00 mV, ff_hot, 100 pF, 1.21 MOhm | met |
+| startup_settle | at most 100 us | 56.4 us | 65.4 us, ss_cold, 1 pF, 30.1 kOhm | met |
+| convert_tt: right code with DONE | 1 | 96 of 96 runs | (tt only) | met |
+| convert: right code with DONE | 1 | 48 of 48 | 144 of 144 | met |
+| convert_time, EN to DONE | at most 100 us | 63.3 to 93.3 us | 93.3 us at every corner | met |
+| convert_time_stretch (stretch) | at most 50 us | 93.3 us | 93.3 us | missed, listed |
+| supply_current, VDD less I(RES) | at most 40 uA | 16.6 uA | (tt only) | met |
+| trip1 | 1.1921 to 2.4743 uA | 1.7586 uA | 1.7586 to 1.7619 uA | met |
+| trip2 | 2.6274 to 4.5130 uA | 3.5156 uA | 3.5134 to 3.5160 uA | met |
+| trip3 | 4.7921 to 7.8070 uA | 6.0226 uA | 6.0177 to 6.0226 uA | met |
+| trip4 | 8.2898 to 12.6955 uA | 10.280 uA | 10.273 to 10.280 uA | met |
+| trip5 | 13.4806 to 19.4615 uA | 16.289 uA | 16.278 to 16.294 uA | met |
+| trip6 | 20.6651 to 29.9871 uA | 25.050 uA | 25.035 to 25.061 uA | met |
+| trip7 | 31.8416 to 45.1301 uA | 38.065 uA | 38.044 to 38.080 uA | met |
+| trip1_sigma .. trip7_sigma, 30 samples | 0.1282 .. 1.3288 uA | 0.0400, 0.0680, 0.100, 0.166, 0.218, 0.298, 0.407 uA | (tt only) | met |
+| margin1_sigma .. margin7_sigma (goals) | at least 5 | | 14.2, 13.0, 12.2, 12.0, 12.8, 14.7, 15.2 | met |
+| trip_dynamic (project row, second review case 1) | 1 | 1 | 1 at every corner | met |
+| trip_dynamic_mismatch, 30 samples | 1 | 30 of 30 | (tt only) | met |
+| model_agree, logic_bench, logic_reset | | | | not built, listed |
+| flow_setup_slack, flow_hold_slack, flow_violations | | | | not built, listed |
+
+Printed beside the rows, from the same run:
+
+| figure | plan | tt | other corners |
+|---|---|---|---|
+| ready_us (startup: RES within 3 mV and I(RES) within 2 % of V(RES)/R) | 45 us | 49.5 to 70.6 us | 61.0 to 79.5 us ss_cold, 44.7 to 64.9 us ff_hot; missed, listed as ready_budget |
+| slowest decision after a DAC step (tdyn, decide_us) | read at 2.95 us | 1.12 us, 1.25 us over 30 samples | 1.01 us ss_cold, 1.15 us ff_hot |
+| VREF pin current while disabled (reg, vref_off_na) | gate load only | 0.0029 nA | 0.025 nA, ff_hot |
+| VDD current 30 to 50 us after DONE, EN high (idd, off_vdd_ua) | below 0.5 uA | 0.043 uA | (tt only) |
+| VDDL current after DONE (idd, off_vddl_ua) | below 0.1 uA | 0.0003 uA | (tt only) |
+
+Run time (DR5): one conversion at tt, `make convert` (107 kOhm, 100 pF), takes 34.8 s of CPU on
+this machine (8 cores, AMD EPYC), against the plan's 25 s; listed as conv_cpu_budget. The whole
+`bash .ci/run` took CI_WALL in a clean clone, of which `signoff run` took SIGNOFF_WALL.
 
 ## Set-up
 

@@ -100,8 +100,8 @@ about 60 us after ENH. EN to DONE is at most 94 us.
 One conv run at tt (107 kOhm, 100 pF, `make convert`) took 34.8 s of CPU. The cause is the charge
 tolerance that the soft-start resistor's model needs (the entry on the enable edge above): the same
 run takes 26 s at chgtol = 1e-16 and 18 s at 1e-14. Not fixed: the budget is listed in
-signoff/pending; CI's wall time stays inside the plan's concern because conv stops at DONE and the
-runs go eight at a time.
+signoff/pending. conv stops at DONE and signoff runs eight at a time; the whole CI's wall time
+is in the README.
 
 ## idd: 1.4 uA from VDD after DONE, against the plan's 0.5 uA
 The first `bash .ci/run` read 1.43 uA from VDD 10 to 20 us after DONE on the 30.1 kOhm strap
