@@ -98,7 +98,7 @@ Printed beside the rows, from the same run:
 Run time (DR5): one conversion at tt, `make convert` (107 kOhm, 100 pF), takes 34.8 s of CPU on
 this machine (8 cores, AMD EPYC), against the plan's 25 s; listed as conv_cpu_budget. The whole
 `bash .ci/run` took 1775 s (29.6 min) of wall time in a clean clone with an empty HOME, of which
-`signoff run` took 1762 s (conv at three corners, 240 runs, is most of it).
+`signoff run` took 1762 s; its conv rows ask for 192 conversions (96 at tt, 48 at each other corner).
 
 ## Set-up
 
