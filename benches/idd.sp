@@ -26,9 +26,9 @@ meas tran ires_avg avg ires from=$&t_en to=$&t_done
 let idd_ua = (ivdd_avg - ires_avg) * 1e6
 echo "idd_ua = $&idd_ua"
 
-* leakage after DONE, EN still high: from 30 us on, when RES and the regulator's Miller
-* capacitor, which RES discharges through the PG pull-up, have settled (30.1 kOhm with
-* 125 pF is 3.8 us; at 10 us the tail still draws 1.4 uA from VDD)
+* leakage after DONE, EN still high: from 30 us on, past the tail of the power-down, when
+* RES and the regulator's Miller capacitor discharge (at tt RES decays with about 6 us and
+* the tail averages 1.4 uA from VDD between 10 and 20 us after DONE)
 let t1 = t_done + 30e-6
 let t2 = t_done + 50e-6
 let ivddl = -i(vddl)

@@ -106,7 +106,9 @@ is in the README.
 ## idd: 1.4 uA from VDD after DONE, against the plan's 0.5 uA
 The first `bash .ci/run` read 1.43 uA from VDD 10 to 20 us after DONE on the 30.1 kOhm strap
 (tt, schematic). An operating point of the whole circuit with ENA low draws 2 nA from VDD, so it
-was no leakage: after power-down RES falls through the strap, and the regulator's 25 pF Miller
-capacitor, from PG (held at VDD by its pull-up) to RES, discharges with it, drawing C dV/dt from
-VDD for a few time constants of 30.1 kOhm and 125 pF. The bench read that tail. idd now reads the
-window 30 to 50 us after DONE and runs to 150 us: 0.043 uA at tt.
+was no leakage but the tail of the power-down: RES falls through the strap with a time constant
+of about 6 us, and the regulator's 25 pF Miller capacitor, from PG (pulled to VDD) to RES,
+discharges with it, so C dV/dt comes from VDD; the VDD current was 2.7 uA 10 us after DONE and
+0.45 uA at 22 us. Whether the pass units, with PG still 20 mV to 1 mV below VDD, add to it was not
+separated. idd now reads the window 30 to 50 us after DONE and runs to 150 us: 0.043 uA at tt,
+still falling towards the 2 nA of the operating point.
