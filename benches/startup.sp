@@ -1,4 +1,4 @@
-startup: RES from EN, regulator + sense + load, DAC at the first threshold code
+startup: RES from EN and back off, regulator + sense + load, DAC at the first threshold code
 .param vref=1.4 rstrap=1210000 cload=100p
 .param vdd=3.3 vddl=1.2
 .csparam rstrap_c = {rstrap}
@@ -7,8 +7,8 @@ startup: RES from EN, regulator + sense + load, DAC at the first threshold code
 .include $ROOT/netlist/strap_analog.spice
 .include $ROOT/benches/fixture.spice
 
-* ENA rises at 2 us with a gate's edge and resistance; dac = 7 from the start
-vena ena_s 0 pwl(0 0 2u 0 2.001u {vddl})
+* ENA rises at 2 us and falls at 102 us with a gate's edge and resistance; dac = 7 throughout
+vena ena_s 0 pwl(0 0 2u 0 2.001u {vddl} 102u {vddl} 102.001u 0)
 rena ena_s ena 2k
 vdon don 0 {vddl}
 vdoff doff 0 0
@@ -17,36 +17,56 @@ rstrap res 0 {rstrap}
 cload res 0 {cload}
 ccmpl cmpl 0 5f
 
-.save v(res) v(vref) v(ena) v(xana.enh)
+.save v(res) v(vref) v(ena) v(xana.enh) v(vdd) v(xana.pg) v(xana.isr) v(xana.xcore.x) v(xana.xcore.gc)
 
 .control
-tran 20n 102u
+tran 20n 122u
 let t_en = 2.001e-6
+let t_off = 102e-6
+
+* the start-up figures read EN high alone
+let on = time lt t_off
 let err = v(res) - v(vref)
-let aerr = abs(err)
+let aerr = abs(err) * on
 let ipin = v(res) / rstrap_c + cload_c * deriv(v(res))
 let cerr = abs(cload_c * deriv(v(res))) / (abs(v(res)) / rstrap_c + 1e-15)
 
 * highest RES above VREF after EN
-meas tran peak max err from=2.001e-6 to=102e-6
+meas tran peak max err from=2.001e-6 to=101.9e-6
 let peak_mv = peak * 1000
 echo "peak_mv = $&peak_mv"
 
 * last time RES left the 14 mV window; no figure unless it ends inside
-let n = length(aerr) - 1
+meas tran a_end find aerr at=101.9e-6
 meas tran t_out when aerr = 0.014 fall=last
-if aerr[n] lt 0.014
+if a_end lt 0.014
   let settle_us = (t_out - t_en) * 1e6
   echo "settle_us = $&settle_us"
 end
 
 * ready: within 3 mV and pin current within 2 % of V(RES)/R from then on
-let bad = (aerr gt 0.003) + (cerr gt 0.02)
+let bad = (aerr gt 0.003) + (cerr * on gt 0.02)
 let flag = bad gt 0
+meas tran f_end find flag at=101.9e-6
 meas tran t_bad when flag = 0.5 fall=last
-if flag[n] lt 0.5
+if f_end lt 0.5
   let ready_us = (t_bad - t_en) * 1e6
   echo "ready_us = $&ready_us"
 end
+
+* furthest any core node goes below VSS or above VDD, start-up and power-down alike
+let rail = 0
+foreach node res xana.pg xana.isr xana.xcore.x xana.xcore.gc
+  let below = -vecmin(v($node))
+  let above = vecmax(v($node) - v(vdd))
+  if below gt rail
+    let rail = below
+  end
+  if above gt rail
+    let rail = above
+  end
+end
+let rail_mv = rail * 1000
+echo "rail_mv = $&rail_mv"
 .endc
 .end

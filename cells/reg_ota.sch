@@ -97,6 +97,12 @@ C {lab_pin.sym} 1260 170 0 1 {name=l57 lab=ENHB}
 C {lab_pin.sym} 1220 200 0 0 {name=l58 lab=ENH}
 C {lab_pin.sym} 1260 230 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1260 200 0 1 {name=l60 lab=VSS}
+T {start-up follower 8/20, PG to RES: while PG crosses the pass threshold it carries the Miller current that the strap would, so RES stays above VSS; VGS below -0.5 V once RES is regulated} 1400 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 0 {name=MST l=20u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 170 0 1 {name=l201 lab=PG}
+C {lab_pin.sym} 1460 230 0 1 {name=l202 lab=RES}
+C {lab_pin.sym} 1420 200 0 0 {name=l203 lab=VBN}
+C {lab_pin.sym} 1460 200 0 1 {name=l204 lab=VSS}
 T {estimated wire loads} 800 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 840 400 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 840 370 0 1 {name=l61 lab=PG}

@@ -97,12 +97,23 @@ C {lab_pin.sym} 620 370 0 1 {name=l59 lab=NS}
 C {lab_pin.sym} 620 430 0 1 {name=l60 lab=VSS}
 C {lab_pin.sym} 580 400 0 0 {name=l61 lab=ENH}
 C {lab_pin.sym} 620 400 0 1 {name=l62 lab=VSS}
-T {enable: cascode gate to VDD, minimum size} 960 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=MPU l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 370 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 1020 430 0 1 {name=l64 lab=GC}
-C {lab_pin.sym} 980 400 0 0 {name=l65 lab=ENH}
-C {lab_pin.sym} 1020 400 0 1 {name=l66 lab=VDD}
+T {disabled: GC held at VSS, so its release lifts X instead of kicking it below VSS} 960 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=MPD l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=l63 lab=GC}
+C {lab_pin.sym} 1020 430 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 980 400 0 0 {name=l65 lab=ENB}
+C {lab_pin.sym} 1020 400 0 1 {name=l66 lab=VSS}
+T {minimum inverter for ENB} 1100 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 400 0 0 {name=MEP l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 370 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 1160 430 0 1 {name=l84 lab=ENB}
+C {lab_pin.sym} 1120 400 0 0 {name=l85 lab=ENH}
+C {lab_pin.sym} 1160 400 0 1 {name=l86 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 400 0 0 {name=MEN l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 370 0 1 {name=l87 lab=ENB}
+C {lab_pin.sym} 1260 430 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 1220 400 0 0 {name=l89 lab=ENH}
+C {lab_pin.sym} 1260 400 0 1 {name=l90 lab=VSS}
 T {cascode 20/1 in its own well at X: saturated at VSD 0.2 V, gate above 0.5 V} 1360 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 400 0 0 {name=MCAS l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l67 lab=X}

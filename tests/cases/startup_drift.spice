@@ -15,4 +15,14 @@ bres RES VSS v = (v(VREF) - 0.001) * (1 - exp(-v(elapsed) / 5)) - 0.001 * max(0,
 rbias IBIAS VSS 500k
 rcmpl CMPL VSS 1meg
 
+* core nodes that the bench probes, inside the rails
+rpg PG VDD 1meg
+risr ISR VSS 1meg
+xcore VSS startup_core
+
 .ends strap_analog
+
+.subckt startup_core VSS
+rx X VSS 1meg
+rgc GC VSS 1meg
+.ends startup_core

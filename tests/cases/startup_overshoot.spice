@@ -14,4 +14,14 @@ bres RES VSS v = v(elapsed) < 20 ? (v(VREF) + 0.02) * v(elapsed) / 20 : v(VREF) 
 rbias IBIAS VSS 500k
 rcmpl CMPL VSS 1meg
 
+* core nodes that the bench probes, inside the rails
+rpg PG VDD 1meg
+risr ISR VSS 1meg
+xcore VSS startup_core
+
 .ends strap_analog
+
+.subckt startup_core VSS
+rx X VSS 1meg
+rgc GC VSS 1meg
+.ends startup_core

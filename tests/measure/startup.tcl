@@ -36,7 +36,24 @@ set run [bench_run startup startup_drift -fake [file join $cases startup_drift.s
 refused $run "startup, RES out of the window at the end" {settle_us ready_us} \
     -miss "cross=last takes the last crossing either way, so a RES that leaves the window and stays out reads as settled"
 
-# run without the analog netlist
+# run nodes that leave the rails: the furthest beyond VSS or VDD, whichever node and side
+#   GC 250 mV below VSS, PG 100 mV above VDD: rail_mv = 250
+#   PG 250 mV above VDD, X 100 mV below VSS:  rail_mv = 250
+#   ISR 180 mV below VSS, X 50 mV below VSS:  rail_mv = 180
+#   RES 120 mV below VSS, the rest inside:    rail_mv = 120
+foreach {case want} {gc 250 pg 250 isr 180 res 120} {
+    puts "  running startup with [string toupper $case] furthest beyond a rail"
+    set run [bench_run startup startup_rail_$case -fake [file join $cases startup_rail_$case.spice]]
+    known $run "startup, [string toupper $case] beyond a rail" rail_mv $want 0.5
+}
+puts "  running startup with nodes inside the rails"
+set run [bench_run startup startup_rail_none -fake [file join $cases startup_rise.spice]]
+known $run "startup, every node inside the rails" rail_mv 0 0.01
+
+# run without the analog netlist, and without the core nodes
 puts "  running startup with a missing netlist"
 set run [bench_run startup startup_missing -fake [file join $cases no_such_netlist.spice]]
-refused $run "startup, missing netlist" {peak_mv settle_us ready_us}
+refused $run "startup, missing netlist" {peak_mv settle_us ready_us rail_mv}
+puts "  running startup with no core nodes"
+set run [bench_run startup startup_no_core -fake [file join $cases startup_no_core.spice]]
+refused $run "startup, core nodes missing" {rail_mv}

@@ -1,0 +1,17 @@
+* startup fake, rise to VREF - 1 mV, with none of the core nodes that the bench probes
+
+.subckt strap_analog VDD VDDL VSS VREF IBIAS RES ENA D7 D6 D5 D4 D3 D2 D1 D0 CMPL
+
+* count time since ENA rose, 1 V per us; the resistor only sets the start at 0 V
+bclock VSS elapsed i = 1u * u(v(ENA) - 0.5 * v(VDDL))
+cclock elapsed VSS 1p
+rclock elapsed VSS 1e15
+
+* raise RES to VREF - 1 mV with a 5 us time constant
+bres RES VSS v = (v(VREF) - 0.001) * (1 - exp(-v(elapsed) / 5))
+
+* sink IBIAS, drive CMPL
+rbias IBIAS VSS 500k
+rcmpl CMPL VSS 1meg
+
+.ends strap_analog

@@ -112,3 +112,20 @@ discharges with it, so C dV/dt comes from VDD; the VDD current was 2.7 uA 10 us 
 0.45 uA at 22 us. Whether the pass units, with PG still 20 mV to 1 mV below VDD, add to it was not
 separated. idd now reads the window 30 to 50 us after DONE and runs to 150 us: 0.043 uA at tt,
 still falling towards the 2 nA of the operating point.
+
+## sense_core: enable kick drove X below VSS
+At 30.1 kOhm and 1 pF the release of ENH took GC from VDD to about 0.6 V, and the cascode's gate
+capacitance dragged X to -0.97 V at tt (ISR to -0.34 V) for 10 to 18 us. In silicon the cascode's
+well, tied to X, would then inject into the substrate, which neither the MOS model nor the
+extraction shows. GC is now held at VSS while ENH is low, by an NMOS and a local inverter, so its
+release lifts X instead. The startup bench now prints rail_mv, the furthest that X, ISR, GC, PG or
+RES goes beyond a rail while the analog starts or stops, held to 200 mV by the row startup_rails.
+
+## reg_ota: the Miller current pulled RES below VSS at start-up
+With the kick mended, rail_mv showed RES at -0.46 V at 1.21 MOhm and 1 pF (tt). PG must fall about
+0.8 V through the 25 pF Miller capacitor before the pass device conducts, and that current could
+only come out of the strap. A follower from VDD to RES with its gate at VBN supplied it, but it
+lifted RES above VR at enable, and RES then coupled PG 174 mV above VDD. The follower now runs from
+PG to RES (8/20, gate at VBN): it draws PG down while it holds RES up, and it is off once RES is
+regulated. rail_mv is at most 29 mV over the three corners and both strap and load extremes, and
+the start-up settles 4 to 8 us sooner (startup at tt, ss_cold and ff_hot, schematic).
