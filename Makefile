@@ -14,9 +14,9 @@ CORNER     ?= tt
 STRAP      ?= 107000
 CELL       ?= bias
 
-.PHONY: all netlists rtl sim cell convert signoff test clean
+.PHONY: all netlists rtl layout layout-png sim cell convert signoff test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # netlist every leaf cell
 netlists: $(NETLISTS)
@@ -34,6 +34,18 @@ rtl: build/rtl/strap_ctrl.vvp
 build/rtl/strap_ctrl.vvp: rtl/strap_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# draw the sense core with the kit's PCells
+layout: build/gds/sense_core.gds
+
+build/gds/sense_core.gds: layout/sense_core.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz -r $<
+	@test -s $@ || { echo "no layout from $<"; exit 1; }
+
+# the layout picture for the README, committed
+layout-png: build/gds/sense_core.gds
+	klayout -zz -r layout/sense_core_png.py
 
 # one bench at one corner, through the sign-off's own runner
 sim: all

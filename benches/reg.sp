@@ -11,6 +11,9 @@ rena ena_s ena 2k
 vdon don 0 {vddl}
 vdoff doff 0 0
 xana vdd vddl 0 vref ibias res ena doff doff doff doff doff don don don cmpl strap_analog
+
+* the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate; the extraction has no well junction
+xwell xana.xcore.x 0 ddnwpsub w=7.06u l=8.58u
 rstrap res 0 {rstrap}
 cload res 0 {cload}
 ccmpl cmpl 0 5f

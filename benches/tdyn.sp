@@ -29,6 +29,9 @@ rd7 d7s d7 2k
 vena ena_s 0 {vddl}
 rena ena_s ena 2k
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
+
+* the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate; the extraction has no well junction
+xwell xana.xcore.x 0 ddnwpsub w=7.06u l=8.58u
 rstrap res 0 {rstrap}
 cload res 0 {cload}
 * CMPL loaded by the synchroniser's first flop

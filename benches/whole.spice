@@ -9,6 +9,9 @@ ren en_s en 1k
 
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
+* the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate; the extraction has no well junction
+xwell xana.xcore.x 0 ddnwpsub w=7.06u l=8.58u
+
 * logic outputs drive the level shifters through a gate's resistance and edge
 * one threshold: a window would pass X to Icarus, where 0-X-1 counts as two rising edges
 .model to_d adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=1n fall_delay=1n)

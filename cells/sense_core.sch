@@ -124,19 +124,3 @@ T {600 fF: dominant pole, 73 deg at 0.14 uA a unit} 1760 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 1 {name=l71 lab=GC}
 C {lab_pin.sym} 1800 430 0 1 {name=l72 lab=VSS}
-T {estimated wire loads} 160 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 570 0 1 {name=l73 lab=X}
-C {lab_pin.sym} 200 630 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 570 0 1 {name=l75 lab=GC}
-C {lab_pin.sym} 300 630 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 400 570 0 1 {name=l77 lab=PG}
-C {lab_pin.sym} 400 630 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 570 0 1 {name=l79 lab=NM}
-C {lab_pin.sym} 500 630 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 570 0 1 {name=l81 lab=TAIL}
-C {lab_pin.sym} 600 630 0 1 {name=l82 lab=VDD}

@@ -78,6 +78,32 @@ if {[catch {exec iverilog -g2012 -Wall -o $vvp [file join $root rtl strap_ctrl.s
     }
 }
 
+# the drawn core's matching, read from its GDS: the drawn core passes, an off-centre replica
+# and a lost pass unit fail, and so does a GDS that is not there
+puts "sense_core layout"
+set checker [file join $root tests layout matching.py]
+proc matching {gds} {
+    global checker
+    if {[catch {exec klayout -zz -r $checker -rd gds=$gds 2>@1} log]} {
+        return [dict create drawn "bad: klayout: $log"]
+    }
+    set cases [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^case (\w+): (ok|bad.*)$} $line -> name verdict]} {
+            dict set cases $name $verdict
+        }
+    }
+    return $cases
+}
+set cases [matching [file join $root build gds sense_core.gds]]
+foreach {name want} {drawn ok off_centre bad missing_unit bad} {
+    set got [expr {[dict exists $cases $name] ? [dict get $cases $name] : "not run"}]
+    result "layout matching, $name case is $want" [string match "$want*" $got] "(got '$got')"
+}
+set cases [matching [file join $work no_such_core.gds]]
+set got [expr {[dict exists $cases drawn] ? [dict get $cases drawn] : "not run"}]
+result "layout matching, a missing GDS fails" [string match "bad*" $got] "(got '$got')"
+
 # convert refuses bad input with a clear message
 puts "convert arguments"
 foreach {args expect} {abc "strap must be" 10 "strap must be" {107000 5} "RES load"} {

@@ -48,10 +48,12 @@ proc bench_run {bench case args} {
     set params [dict merge $params [dict get $options -params]]
     set body [join $body \n]
 
-    # put the fake in place of the analog netlist, then the project root
+    # put the fake in place of the analog netlist, then the project root; a fake models X
+    # itself, so the drawn core's well junction on X goes with the real netlist
     set swaps [dict get $options -swap]
     if {[dict get $options -fake] ne ""} {
         lappend swaps {$ROOT/netlist/strap_analog.spice} [dict get $options -fake]
+        set body [join [lsearch -all -inline -not -regexp [split $body \n] {^xwell\s}] \n]
     }
     set body [string map $swaps $body]
     set body [string map [list {$ROOT} $root] $body]
@@ -59,7 +61,7 @@ proc bench_run {bench case args} {
     # write the header: typical models, temperature, parameters, includes
     set deck [open [file join $folder run.sp] w]
     puts $deck "* $bench known-answer run: $case"
-    foreach {lib section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ} {
+    foreach {lib section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ cornerDIO.lib dio_tt} {
         puts $deck ".lib [file join $kit models $lib] $section"
     }
     puts $deck ".temp 27"
