@@ -20,9 +20,11 @@ vprb xana.xcore.xg xana.xcore.x dc 0 ac 0
 iprb 0 xana.xcore.x dc 0 ac 0
 
 .control
-op
 
-* regulation loop: the input pair sees the same gm from RES and from VR, so T = H / (1 - H)
+* regulation loop: drive VR and take T = H / (1 - H), H = v(RES) / v(VR)
+* This holds while the OTA answers v(VR) - v(RES) alone: its two inputs must have the same gm
+* and its tail must reject their common mode. It neglects the OTA's common-mode gain and the
+* gate-drain capacitance that couples each input to a different node (NM, PG).
 alter vref acmag = 1
 ac dec 40 10 100meg
 let h = v(res) / v(xana.xreg.vr)
