@@ -57,8 +57,31 @@ settle in 0.74 us at tt and 0.90 us at ff.
 
 ## idac: 319 repeated unit instances
 With one instance per unit the bench took 2 min 15 s and its operating point failed. Each bit is
-one kit device with m = 2^b; the kit draws one mismatch for all copies, scaled by 1/sqrt(m), so
-the sigma figures are pessimistic.
+now one kit device with m = 2^b, which draws its mismatch once for all its copies. In the kit's hv
+MOS models with mismatch (the ngspice mismatch parameters of the hv devices, used by the MOS
+transistor section of the common SG13 MOS models), the threshold shift (delvto, 4.5 mV um for
+PMOS) and the current factor (factuo, 0.4 % um) have a sigma divided by sqrt(m W L). That is what
+the sum of m independent copies gives, so these two terms are right for any m. The width and
+length shifts (3 nm each, one sigma) are drawn once for the device and scaled neither by m nor by
+W or L, so for a bit of many units they are too large by sqrt(m).
+
+The sizes for the bit units (PMOS 0.5/10, 15.6 nA a unit, gm/I 11.3 /V) come from a Monte Carlo
+of the bare unit at tt, at the unit's nominal VSG of 0.765 V, 400 fixed-seed samples with one
+mismatch parameter on at a time. The mV column is the sigma of delvto, or the current's sigma
+divided by gm/I for the other terms. Note that a width shift of 0.60 % moves this unit's current by
+only 0.41 % in the model.
+
+| term | bit 0 (m = 1) | bit 7 (m = 128) | scaled with m |
+|---|---|---|---|
+| delvto | 2.01 mV, 2.28 % | 0.178 mV, 0.20 % | yes, exact |
+| factuo | 0.16 mV, 0.18 % | 0.014 mV, 0.015 % | yes, exact |
+| dW (3 nm on 0.5 um) | 0.37 mV, 0.41 % | 0.36 mV, 0.41 % | no, pessimistic |
+| dL (3 nm on 10 um) | 0.003 mV, 0.03 % | 0.003 mV, 0.03 % | no, pessimistic |
+| all, root sum of squares | 2.32 % | 0.45 % | |
+
+Bit 0's figure is exact. Bit 7 reads 0.45 % where 128 independent units would give 0.21 %, almost
+all of the excess being the unscaled width shift. The DAC's share of each trip sigma is therefore
+pessimistic, the more so the more units its bits have.
 
 ## Whole circuit: the DC operating point failed
 The first operating points of the whole analog failed gmin and source stepping and fell back to a
