@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before design work, by reading and arithmetic only. Each finding below
 names the failing case, its severity, the fix now in the design and the run that covers it. A
-second review of the plan added cases R2-1 and R2-2. "Result at tt" is the figure of the run named,
+second review of the plan added cases R2-1 and R2-2, a review of the plan for the drawn core added
+DL1 to DL5, and a review of the first landing added R3-1 to R3-4. "Result at tt" is the figure of the run named,
 on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --corner tt`` and by
 the ``signoff run`` of ``bash .ci/run``, which give the same figures.
 
@@ -99,6 +100,78 @@ the ``signoff run`` of ``bash .ci/run``, which give the same figures.
      - Rows the specification holds on the extracted core (RES error, sense error, phase margin)
        are judged on the schematic, in a configuration of kind models.
      - high
-     - the drawn sense_core gets its own configuration of kind analog with DRC, LVS and the
-       reg, sense, stab and startup benches on its extracted netlist.
-     - not built yet: listed in signoff/pending until the layout lands.
+     - sense_core is drawn (layout/sense_core.py) and has its own configuration of kind analog,
+       signoff/sense_core.toml, with DRC, LVS, extraction and the core bench; in
+       signoff/mitre_strap.toml it has its layout key, so reg, sense, stab, startup, conv,
+       thresh, tdyn and idd simulate its extracted netlist.
+     - signoff run of both configurations in bash .ci/run; the README's table names the view of
+       each figure.
+   * - DL1
+     - A planted fault in sense_core.sch no longer reaches a simulation once the core is drawn.
+     - high
+     - the circuit fault is divider_units (sense_div, which stays schematic, with two output
+       units), caught by sense_error; the layout fault replica_drawn_long (the replica drawn
+       9 um long, a patch of the layout script) is caught by lvs.
+     - the faults check of both configurations. On a scratch copy at tt, divider_units gives
+       err_pct 100.2 %; lvs reports the replica as W=8 L=9 against W=8 L=10.
+   * - DL2
+     - An index slip puts the replica at array cell (0, 0), and no DRC, LVS or extraction sees a
+       centroid.
+     - medium
+     - tests/layout/matching.py reads the GDS: the replica's channel centre on the pass centroid
+       within 5 nm in x and y, every unit alike in orientation, channel size and contacts.
+     - make test: the drawn core passes; the replica swapped with the corner dummy, a lost pass
+       unit and a missing GDS fail.
+   * - DL3
+     - The enable kick passes every row, and the extraction has no n-well junction, so the
+       cascode's well at X (about 25 fF) is missing from the sense loop.
+     - high
+     - mended in the disabled state (R3-1); the startup bench prints rail_mv; every bench that
+       reads the sense loop adds the kit's n-well diode (ddnwpsub) for the drawn 7.06 x 8.58 um
+       well on X, listed as the 'tool:' row sense_core_well.
+     - row startup_rails at every corner; stab and startup with the well diode.
+   * - DL4
+     - The model's regulator error and start-up delay have no block run.
+     - medium
+     - belongs to the model, which is not built yet.
+     - listed in signoff/pending (model, model_agree).
+   * - DL5
+     - CI time: 29.6 min with the models configuration alone, and conv needs chgtol = 1e-18.
+     - medium
+     - the soft start of reg_ota no longer needs chgtol = 1e-18 (R3-3).
+     - the conv CPU time and the CI wall time in the README.
+   * - R3-1
+     - Enable kick: at 30.1 kOhm and 1 pF the release of GC from VDD drags X to -0.97 V and ISR
+       to -0.34 V at tt for 10 to 18 us; the cascode's well at X would inject into the substrate.
+     - high
+     - GC is held at VSS while ENH is low (an NMOS and a local inverter), so its release lifts X.
+       The new row then showed RES at -0.46 V at 1.21 MOhm and 1 pF: PG must fall through the
+       25 pF Miller capacitor before the pass device conducts. A follower from PG to RES (8/20,
+       gate at VBN) now carries that current and is off once RES is regulated.
+     - row startup_rails (rail_mv, the furthest that X, ISR, GC, PG or RES goes beyond a rail
+       during start-up and power-down, at most 200 mV) at every corner, both strap extremes and
+       both loads. Result at tt, extracted core: 16.9 mV.
+   * - R3-2
+     - Phase margin inside the load range: 47.0 deg at ss cold with 3 pF and 174 kOhm, against
+       at least 58.7 deg at the corners of the box.
+     - medium
+     - none needed: the dip is where the nulling zero cancels the dominant pole and the
+       crossover moves onto the poles near 1 MHz, and it stays above 40 deg. stab explains why
+       driving VR reads the loop.
+     - row loop_pm_range (stab at every corner, 1, 3, 10, 30 and 100 pF, all eight straps).
+       Schematic: 52.3 deg at tt, 47.0 deg at ss cold, 58.6 deg at ff hot; a finer sweep at
+       ss cold found 46.4 deg at 4 pF, 174 kOhm, between the row's points. Tian's probe at the
+       pair's gate reads 1.1 deg higher at the low points.
+   * - R3-3
+     - CI time: chgtol = 1e-18, needed only by the rhigh soft-start resistor at the enable edge,
+       doubles the time points of the 192 conversions.
+     - medium
+     - see doc/failures.md, the soft-start entry.
+     - the conv CPU time and the CI wall time in the README.
+   * - R3-4
+     - doc/failures.md claimed that the kit draws one mismatch for all copies scaled by
+       1/sqrt(m).
+     - low
+     - corrected: delvto and factuo scale by 1/sqrt(m W L), exact for m copies; dW and dL are
+       drawn once and unscaled, pessimistic by sqrt(m).
+     - a Monte Carlo of the DAC's unit (400 fixed seeds, one term at a time), in the entry.
