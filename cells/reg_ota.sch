@@ -59,20 +59,21 @@ C {lab_pin.sym} 840 -150 0 1 {name=l30 lab=NZ}
 C {sg13g2_pr/cap_cmim.sym} 1000 -180 0 0 {name=CC model=cap_cmim w=129u l=129u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -210 0 1 {name=l31 lab=NZ}
 C {lab_pin.sym} 1000 -150 0 1 {name=l32 lab=RES}
-T {soft start: minimum switches open VREF, RSS 670k and CSS 6 pF give 4 us} 800 -80 0 0 0.2 0.2 {}
+T {soft start: RSS stays on VREF and the switches sit at CSS, so enabling moves no switched charge through the VREF pin; while off RSS carries no current; switches 1/0.5, some kOhm against 668k} 800 -80 0 0 0.2 0.2 {}
+T {RSS rppd 2570 sq, 668k into CSS 6 pF: tau 4.0 us at tt, 4.8 us at ss cold, 3.3 us at ff hot (rhigh spread it to 7.1 us)} 800 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MSN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 1 {name=l33 lab=VREF}
+C {lab_pin.sym} 860 -30 0 1 {name=l33 lab=VS}
 C {lab_pin.sym} 820 0 0 0 {name=l34 lab=ENH}
-C {lab_pin.sym} 860 30 0 1 {name=l35 lab=VS}
+C {lab_pin.sym} 860 30 0 1 {name=l35 lab=VR}
 C {lab_pin.sym} 860 0 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MSP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l37 lab=VS}
 C {lab_pin.sym} 1020 0 0 0 {name=l38 lab=ENHB}
-C {lab_pin.sym} 1060 30 0 1 {name=l39 lab=VREF}
+C {lab_pin.sym} 1060 30 0 1 {name=l39 lab=VR}
 C {lab_pin.sym} 1060 0 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RSS w=0.5u l=226u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -30 0 1 {name=l41 lab=VS}
-C {lab_pin.sym} 1200 30 0 1 {name=l42 lab=VR}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RSS w=0.5u l=1300u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -30 0 1 {name=l41 lab=VREF}
+C {lab_pin.sym} 1200 30 0 1 {name=l42 lab=VS}
 C {sg13g2_pr/cap_cmim.sym} 1360 0 0 0 {name=CSS model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 -30 0 1 {name=l43 lab=VR}
 C {lab_pin.sym} 1360 30 0 1 {name=l44 lab=VSS}
