@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module strap_ctrl #(
-    parameter int WAIT = 56,
+    // the first decision reads CMPL WAIT + 3 clocks after ENA, after RES is ready at ss cold
+    parameter int WAIT = 52,
     parameter int STEP = 5
 ) (
     input  logic       clk,
