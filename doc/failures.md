@@ -129,3 +129,17 @@ lifted RES above VR at enable, and RES then coupled PG 174 mV above VDD. The fol
 PG to RES (8/20, gate at VBN): it draws PG down while it holds RES up, and it is off once RES is
 regulated. rail_mv is at most 29 mV over the three corners and both strap and load extremes, and
 the start-up settles 4 to 8 us sooner (startup at tt, ss_cold and ff_hot, schematic).
+
+## reg_ota: the soft-start switches kicked the VREF pin at enable
+With the default charge tolerance every startup run at ff hot stopped 5.5 ns after the ENA edge
+with "timestep too small" (time step 2.5e-20 s), while ENH crossed mid-rail; tt and ss cold
+passed. Replacing RSS, Rz and every other poly resistor by plain resistors did not mend it, so
+the earlier diagnosis (the rhigh model's charges) was wrong. The cause was the series switch at
+the VREF end: it charged VS and the resistor's end capacitance through the VREF pin, whose only
+other load is the reference's 1 kOhm, and pulled VREF down by over 50 mV (63 mV at ss cold) within a
+nanosecond, on a node whose charges lie far below chgtol. RSS now stays on VREF and the switches
+sit at the capacitor end, so closing them moves no switched charge through the pin (VREF dips
+2 mV, the RSS current into the 1 kOhm). RSS is also rppd in place of rhigh: rhigh's wcs and
+-40 C spread tau to 7.1 us at ss cold against 6.5 us, and rppd gives 4.0 us at tt, 4.8 us at
+ss cold and 3.3 us at ff hot. The runs use ngspice's default chgtol again, and one conv run at
+tt (107 kOhm, 100 pF) takes 17 s of CPU in place of 32 s.
