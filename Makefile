@@ -13,8 +13,11 @@ BENCH      ?= conv
 CORNER     ?= tt
 STRAP      ?= 107000
 CELL       ?= bias
+JOBS       ?= 2
+SAMPLES    ?= 200
+SEED       ?= 7
 
-.PHONY: all netlists rtl sim cell convert signoff test clean
+.PHONY: all netlists rtl sim cell convert signoff crossings mismatch test clean
 
 all: netlists rtl
 
@@ -52,6 +55,14 @@ convert: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# short benches at the crossings of the ranges, outside CI: writes doc/crossings.md
+crossings: all
+	tclsh tools/crossings.tcl -j $(JOBS)
+
+# fixed-seed mismatch of thresh, reg and tdyn at three corners, outside CI: writes doc/mismatch.md
+mismatch: all
+	tclsh tools/mismatch.tcl --samples $(SAMPLES) --seed $(SEED) -j $(JOBS)
 
 test: all
 	tclsh tests/run.tcl

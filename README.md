@@ -113,6 +113,12 @@ make test       # builds every netlist and the logic from source, then runs the 
 bench at one corner, `make cell CELL=idac` runs one leaf cell's own bench, and `make signoff` runs
 the whole sign-off.
 
+Two longer runs stay outside CI, and each writes a record that you commit with the design.
+`make crossings` runs the short benches at the ten corners of crossings/crossings.toml that cross the
+specification's ranges beyond the sign-off's three, and writes doc/crossings.md.
+`make mismatch` runs `SAMPLES` (200 unless given) fixed-seed mismatch samples of thresh, reg and tdyn
+at tt, ss_cold and ff_hot, and writes the trip sigmas, margins, RES window and tdyn yield to doc/mismatch.md.
+
 ## Sign-off
 
 The project needs `signoff`, its sign-off tool, which CI runs on each configuration in signoff/
@@ -132,4 +138,6 @@ also names every part of the specification not built yet.
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the open items |
 | tests/ | the project's tests: netlists, the sequencer bench, known-answer tests of the benches' measurements, planted faults |
 | tools/convert.tcl | `make convert` |
-| doc/ | the design review table and the design failures met |
+| tools/crossings.tcl, tools/mismatch.tcl | `make crossings` and `make mismatch`, with their shared procedures in tools/lib/ |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` and never by CI |
+| doc/ | the design review table, the design failures met, and the crossings and mismatch records |

@@ -129,3 +129,9 @@ lifted RES above VR at enable, and RES then coupled PG 174 mV above VDD. The fol
 PG to RES (8/20, gate at VBN): it draws PG down while it holds RES up, and it is off once RES is
 regulated. rail_mv is at most 29 mV over the three corners and both strap and load extremes, and
 the start-up settles 4 to 8 us sooner (startup at tt, ss_cold and ff_hot, schematic).
+
+## startup: rail_mv judged as a figure without its unit
+`signoff sim` on startup reported the row startup_rails as not measured and exited 1: a rail_mv of
+4 to 5 mV against a bound of 200 mV looked to it like a figure printed without its prefix. The
+figure is in mV as printed, so crossings/crossings.toml gives its startup bench
+as_printed = ["rail_mv"]. signoff/mitre_strap.toml has the same bench without it.
