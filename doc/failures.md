@@ -166,3 +166,9 @@ sit at the capacitor end, so closing them moves no switched charge through the p
 -40 C spread tau to 7.1 us at ss cold against 6.5 us, and rppd gives 4.0 us at tt, 4.8 us at
 ss cold and 3.3 us at ff hot. The runs use ngspice's default chgtol again, and one conv run at
 tt (107 kOhm, 100 pF) takes 17 s of CPU in place of 32 s.
+
+## startup: rail_mv judged as a figure without its unit
+`signoff sim` on startup reported the row startup_rails as not measured and exited 1: a rail_mv of
+4 to 5 mV against a bound of 200 mV looked to it like a figure printed without its prefix. The
+figure is in mV as printed, so crossings/crossings.toml gives its startup bench
+as_printed = ["rail_mv"]. signoff/mitre_strap.toml has the same bench without it.
