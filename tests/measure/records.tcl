@@ -144,9 +144,9 @@ set project [read_text [file join $root signoff mitre_strap.toml]]
 set crossings [read_text [file join $root crossings crossings.toml]]
 set problems [config_problems $crossings $limits $project]
 result "crossings rows, netlists and options are the sign-off's own" [expr {[llength $problems] == 0}] "($problems)"
-set problems [config_problems [string map {chgtol=1e-18 chgtol=1e-16} $crossings] $limits $project]
+set problems [config_problems [string map {reltol=1e-4 reltol=1e-3} $crossings] $limits $project]
 result "other simulator options are refused" [expr {[lsearch -glob $problems {\[spice\]*}] >= 0}] "($problems)"
-set problems [config_problems $crossings $limits "$project\n\[\[cell\]\]\nname = \"sense_core\"\nlayout = \"build/gds/sense_core.gds\"\n"]
+set problems [config_problems [string map {"\[\[cell\]\]\nname = \"sense_core\"\nlayout = \"build/gds/sense_core.gds\"\n" ""} $crossings] $limits $project]
 result "a drawn block missing here is refused" [expr {[lsearch -glob $problems {the \[\[cell\]\]*}] >= 0}] "($problems)"
 set problems [rows_unchanged [read_text [file join $cases crossings_eased.toml]] $sources]
 foreach want {"trip1: max is 2.5*" "loop_pm: min is -*" "sense_error: figure is*" "res_ripple: no such row*"} {
