@@ -22,8 +22,8 @@ the ``signoff run`` of ``bash .ci/run``, which give the same figures.
        slews at about 18 mV/us, so RES is far below VREF at the first compare.
      - high
      - reg_ota pair long-L in strong inversion, tail 3 uA, Cc 25 pF; WAIT taken from the start-up
-       bench at ss cold: 56 clocks, since at 48 the 1.21 MOhm straps with 100 pF read 1 there
-       (the load was still charging at the first decision).
+       bench at ss cold: 52 clocks now (56 before the soft start of R3-3), so the first decision
+       reads CMPL 5 us after RES is ready at ss cold with 1.21 MOhm and 100 pF.
      - startup rows (peak_mv, settle_us) and the printed ready_us; convert rows at 107 kOhm and
        1.21 MOhm. Result: see the README's table.
    * - DR2
@@ -75,8 +75,9 @@ the ``signoff run`` of ``bash .ci/run``, which give the same figures.
    * - DR9
      - The soft-start resistor loads VREF while the block is off.
      - medium
-     - a series switch opens the soft-start resistor at VREF while ENH is low; its capacitor is
-       shorted.
+     - switches at the capacitor's end open the soft-start path while ENH is low and short its
+       capacitor, so the resistor carries no current from VREF (R3-3 moved them from the VREF
+       end).
      - reg prints the VREF pin current while disabled (vref_off_na). Result at tt: 0.003 nA.
    * - DR10
      - Area and kit: Rz near 30 kOhm and a MOhm soft-start resistor are too large in rsil; Cc
@@ -166,7 +167,11 @@ the ``signoff run`` of ``bash .ci/run``, which give the same figures.
      - CI time: chgtol = 1e-18, needed only by the rhigh soft-start resistor at the enable edge,
        doubles the time points of the 192 conversions.
      - medium
-     - see doc/failures.md, the soft-start entry.
+     - the cause was the series switch at the VREF end, which pulled VREF 50 mV within a
+       nanosecond at the enable edge, not the rhigh resistor. RSS now stays on VREF and the
+       switches sit at the CSS end; RSS is rppd (668 kOhm, tau 4.0 us at tt, 4.8 us at ss cold)
+       and chgtol is at its default. WAIT is 52 clocks, taken from the start-up bench at
+       ss cold, 1.21 MOhm.
      - the conv CPU time and the CI wall time in the README.
    * - R3-4
      - doc/failures.md claimed that the kit draws one mismatch for all copies scaled by

@@ -46,6 +46,26 @@ any resistor in the signal path.
 Keep EN low until VDD, VDDL and CLK are up. Every ls_up holds the analog off while VDDL is
 missing, but with VDD missing CMPL is stuck and a conversion would return a wrong code.
 
+## The drawn core
+
+sense_core is drawn by layout/sense_core.py with the kit's PCells, placed by arithmetic. The nine
+8/10 units sit in a 3 x 3 array with the replica at the centre, so the eight pass units and the
+replica share a centroid in both axes, inside one ring of sixteen dummies (gate, source and drain
+at VDD) in one n-well at VDD with a tie between every two rows. Every unit is drawn alike, with the
+same orientation, contacts and metal; only the Via2 that takes its drain to the RES or the X row
+differs. PG runs on one gate line a row, joined by a Metal4 spine. Below the array sit the tail,
+the sense pair as two 4/2 fingers each in A B B A in its own well at TAIL, the cascode as four
+fingers in its own well at X, the NMOS mirror in A B B A, the enable devices and GC's capacitor.
+
+![sense_core layout](doc/sense_core_layout.png)
+
+The layout is 84.6 x 98.4 um; lvs gives an area of 8324.6 um2 (sense_core.area_um2). It is clean
+in the kit's KLayout DRC deck and matches its schematic in Magic and netgen, and every bench of
+signoff/mitre_strap.toml simulates its extracted netlist (Magic, capacitance only). Magic's
+extraction has no n-well junction, so the benches add the kit's n-well diode for the cascode's
+well on X by hand (listed as sense_core_well). `make test` reads the GDS and checks the matching
+itself: the replica's channel centre on the pass centroid within 5 nm, and every unit alike.
+
 ## Results
 
 Every figure below is from the **schematic** (the leaf cells netlisted from cells/, with junction
@@ -106,7 +126,7 @@ Two commands, on a machine of the project's kind (the tools and the kit come wit
 
 ```
 make convert    # one conversion at the typical corner on the default 107 kOhm strap
-make test       # builds every netlist and the logic from source, then runs the project's tests
+make test       # builds every netlist, the drawn core and the logic from source, then runs the project's tests
 ```
 
 `make convert STRAP=549000` converts another strap. `make sim BENCH=thresh CORNER=ss_cold` runs one
@@ -136,8 +156,11 @@ also names every part of the specification not built yet.
 | benches/ | sign-off benches (plain ngspice decks) and the shared bench fixture |
 | benches/cells/ | each leaf cell's own short bench |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the open items |
-| tests/ | the project's tests: netlists, the sequencer bench, known-answer tests of the benches' measurements, planted faults |
+| tests/ | the project's tests: netlists, the sequencer bench, known-answer tests of the benches' measurements, the drawn core's matching, planted faults |
+| layout/ | the drawn sense core (`make layout` writes build/gds/sense_core.gds) and the generator of its picture (`make layout-png`) |
+| crossings/ | the configuration of the crossing corners that `make crossings` runs |
 | tools/convert.tcl | `make convert` |
+| tools/crossings.tcl, tools/mismatch.tcl | `make crossings` and `make mismatch`, which write doc/crossings.md and doc/mismatch.md |
 | tools/crossings.tcl, tools/mismatch.tcl | `make crossings` and `make mismatch`, with their shared procedures in tools/lib/ |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` and never by CI |
 | doc/ | the design review table, the design failures met, and the crossings and mismatch records |
