@@ -30,8 +30,10 @@ xmi2 ni isr_d 0 0 sg13_hv_nmos w=12u l=12u ng=1 m=1
 ivbnc vdd vbnc 1u
 xvbnc vbnc vbnc 0 0 sg13_hv_nmos w=1u l=20u ng=1 m=1
 
-* the cascode's well at X to the substrate, drawn 7.06 x 8.58 um; the extraction has no well junction
-xwell xcore.x 0 ddnwpsub w=7.06u l=8.58u
+* the cascode's well at X to the substrate, drawn 7.06 x 8.58 um: the kit's n-well junction capacitance
+.include $ROOT/benches/well.spice
+dwellarea 0 xcore.x well_area area=60.57 pj=31.28
+dwelledge 0 xcore.x well_edge area=1e-10 pj=14.4
 
 .nodeset v(xcore.x)={vref} v(xcore.gc)=0.5
 

@@ -12,8 +12,11 @@ vdon don 0 {vddl}
 vdoff doff 0 0
 xana vdd vddl 0 vref ibias res ena doff doff doff doff doff don don don cmpl strap_analog
 
-* the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate; the extraction has no well junction
-xwell xana.xcore.x 0 ddnwpsub w=7.06u l=8.58u
+* the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate: the kit's n-well junction
+* capacitance (area and edge diodes of its n-well diode, which leak nothing); the extraction has none
+.include $ROOT/benches/well.spice
+dwellarea 0 xana.xcore.x well_area area=60.57 pj=31.28
+dwelledge 0 xana.xcore.x well_edge area=1e-10 pj=14.4
 rstrap res 0 {rstrap}
 cload res 0 {cload}
 ccmpl cmpl 0 5f

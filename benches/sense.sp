@@ -5,14 +5,16 @@ sense: replica sense ratio from 1.1 to 48 uA at the RES pin
 .include $ROOT/benches/fixture.spice
 
 * the blocks of the sense path, each loaded by its next stage; ISNS passes an ammeter, and
-* the cascode's well at X (7.06 x 8.58 um as drawn) reaches the substrate through the kit's junction
+* the cascode's well at X (7.06 x 8.58 um as drawn) has the kit's n-well junction capacitance
 venh enh_s 0 {vdd}
 renh enh_s enh 1k
 vbn_off bnoff 0 {vdd}
 xbias vdd 0 ibias enh vbn vbnc vbp idref bias
 xreg vdd 0 vref res pg vbn vbnc enh reg_ota
 xcore vdd 0 pg res isr vbp enh sense_core
-xwell xcore.x 0 ddnwpsub w=7.06u l=8.58u
+.include $ROOT/benches/well.spice
+dwellarea 0 xcore.x well_area area=60.57 pj=31.28
+dwelledge 0 xcore.x well_edge area=1e-10 pj=14.4
 xdiv vdd 0 isr isns_d vbnc sense_div
 vamm isns_c isns_d 0
 xdac vdd 0 idref bnoff bnoff bnoff bnoff bnoff bnoff bnoff bnoff idac idac

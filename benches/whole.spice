@@ -9,8 +9,11 @@ ren en_s en 1k
 
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
-* the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate; the extraction has no well junction
-xwell xana.xcore.x 0 ddnwpsub w=7.06u l=8.58u
+* the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate: the kit's n-well junction
+* capacitance (area and edge diodes of its n-well diode, which leak nothing); the extraction has none
+.include $ROOT/benches/well.spice
+dwellarea 0 xana.xcore.x well_area area=60.57 pj=31.28
+dwelledge 0 xana.xcore.x well_edge area=1e-10 pj=14.4
 
 * logic outputs drive the level shifters through a gate's resistance and edge
 * one threshold: a window would pass X to Icarus, where 0-X-1 counts as two rising edges

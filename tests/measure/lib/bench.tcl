@@ -53,7 +53,7 @@ proc bench_run {bench case args} {
     set swaps [dict get $options -swap]
     if {[dict get $options -fake] ne ""} {
         lappend swaps {$ROOT/netlist/strap_analog.spice} [dict get $options -fake]
-        set body [join [lsearch -all -inline -not -regexp [split $body \n] {^xwell\s}] \n]
+        set body [join [lsearch -all -inline -not -regexp [split $body \n] {^dwell}] \n]
     }
     set body [string map $swaps $body]
     set body [string map [list {$ROOT} $root] $body]

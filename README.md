@@ -62,7 +62,7 @@ fingers in its own well at X, the NMOS mirror in A B B A, the enable devices and
 The layout is 84.6 x 98.4 um; lvs gives an area of 8324.6 um2 (sense_core.area_um2). It is clean
 in the kit's KLayout DRC deck and matches its schematic in Magic and netgen, and every bench of
 signoff/mitre_strap.toml simulates its extracted netlist (Magic, capacitance only). Magic's
-extraction has no n-well junction, so the benches add the kit's n-well diode for the cascode's
+extraction has no n-well junction, so the benches add the kit's n-well junction capacitance for the cascode's
 well on X by hand (listed as sense_core_well). `make test` reads the GDS and checks the matching
 itself: the replica's channel centre on the pass centroid within 5 nm, and every unit alike.
 

@@ -172,3 +172,12 @@ tt (107 kOhm, 100 pF) takes 17 s of CPU in place of 32 s.
 4 to 5 mV against a bound of 200 mV looked to it like a figure printed without its prefix. The
 figure is in mV as printed, so crossings/crossings.toml gives its startup bench
 as_printed = ["rail_mv"]. signoff/mitre_strap.toml has the same bench without it.
+
+## conv: the extracted core stalled the enable edge at ff hot
+The first CI run with the drawn core voided all 48 conversions at ff hot: 'timestep too small' at
+4.51 us, as ENA rises, at the default chgtol. Removing the X well junction from the bench did not
+change it, and the same conversions had passed on the schematic. The well junction was first added
+as the kit's whole n-well diode subcircuit, whose leakage diodes also reported trouble there; the
+benches now add only its capacitance terms (benches/well.spice). chgtol = 1e-16 lets the
+conversion through (code 7 at 89.3 us at 29.799 kOhm); the cause in the extracted netlist at that
+edge is not found, and the item is listed in signoff/pending.
