@@ -7,6 +7,7 @@ conv: whole circuit, one strap a run, logic by d_cosim
 
 .include $ROOT/netlist/strap_analog.spice
 .include $ROOT/benches/whole.spice
+.include $ROOT/benches/well.spice
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/strap_ctrl.vvp"]
 .include $ROOT/benches/fixture.spice
 

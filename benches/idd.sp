@@ -5,6 +5,7 @@ idd: supply currents, whole circuit with its logic, 30.1 kOhm strap
 
 .include $ROOT/netlist/strap_analog.spice
 .include $ROOT/benches/whole.spice
+.include $ROOT/benches/well.spice
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/strap_ctrl.vvp"]
 .include $ROOT/benches/fixture.spice
 

@@ -10,8 +10,8 @@ ren en_s en 1k
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate: the kit's n-well junction
-* capacitance (area and edge diodes of its n-well diode, which leak nothing); the extraction has none
-.include $ROOT/benches/well.spice
+* capacitance (area and edge diodes of its n-well diode, which leak nothing; models in well.spice,
+* which the including deck reads); the extraction has none
 dwellarea 0 xana.xcore.x well_area area=60.57 pj=31.28
 dwelledge 0 xana.xcore.x well_edge area=1e-10 pj=14.4
 
