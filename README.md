@@ -68,13 +68,16 @@ itself: the replica's channel centre on the pass centroid within 5 nm, and every
 
 ## Results
 
-Every figure below is from the **schematic** (the leaf cells netlisted from cells/, with junction
-areas and the kit's cparasitic for estimated wire loads); no layout is drawn yet, so none is
-extracted, and the real-number model is not built yet, so none is from a model. Unless a row says
-otherwise, the run is `bash .ci/run` in a clean clone on 2026-12-23: its `signoff run
-signoff/mitre_strap.toml` gave SIGNOFF OPEN, with every failure on signoff/pending. The tt column is
-the worst over the row's conditions at the typical corner; the next column is the worst over tt,
-ss_cold and ff_hot.
+The table below is still the one of the previous landing: every figure in it is from the
+**schematic** (the leaf cells netlisted from cells/, with the kit's cparasitic wire loads), before
+the core was drawn, before the enable kick was mended and before the soft start moved to rppd with
+WAIT = 52. The design as it now stands is signed off on the extracted sense core (the other blocks
+schematic) by `bash .ci/run`, whose `signoff run signoff/mitre_strap.toml` prints every row and
+writes build/signoff/mitre_strap/spec/table.md; those figures are not copied here yet. Rows added
+since: startup_rails, loop_pm_range (project rows) and core_ratio_error (signoff/sense_core.toml,
+which signs off with SIGNOFF PASS: DRC, LVS, extraction, core_ratio_error at most 0.036 % at the
+three corners, and the layout fault caught). The tt column is the worst over the row's conditions
+at the typical corner; the next column is the worst over tt, ss_cold and ff_hot.
 
 | row | limit | tt | worst of three corners | status |
 |---|---|---|---|---|
@@ -115,8 +118,11 @@ Printed beside the rows, from the same run:
 | VDD current 30 to 50 us after DONE, EN high (idd, off_vdd_ua) | below 0.5 uA | 0.043 uA | (tt only) |
 | VDDL current after DONE (idd, off_vddl_ua) | below 0.1 uA | 0.0003 uA | (tt only) |
 
-Run time (DR5): one conversion at tt, `make convert` (107 kOhm, 100 pF), takes 34.8 s of CPU on
-this machine (8 cores, AMD EPYC), against the plan's 25 s; listed as conv_cpu_budget. The whole
+Run time (DR5): one conversion at tt, `make convert` (107 kOhm, 100 pF), took 34.8 s of CPU on this
+machine (8 cores, AMD EPYC) in the previous landing, and 17.1 s on the schematic after the soft
+start moved to rppd at the default chgtol; the drawn core now needs chgtol = 1e-16 (listed as
+chgtol_extracted), and a conversion at that tolerance took about 32 s of wall time with two runs
+sharing the machine (conv at ff_hot, 29.8 kOhm). These earlier figures stand until the next record: The whole
 `bash .ci/run` took 1775 s (29.6 min) of wall time in a clean clone with an empty HOME, of which
 `signoff run` took 1762 s; its conv rows ask for 192 conversions (96 at tt, 48 at each other corner).
 
