@@ -122,7 +122,10 @@ Run time (DR5): one conversion at tt, `make convert` (107 kOhm, 100 pF), took 34
 machine (8 cores, AMD EPYC) in the previous landing, and 17.1 s on the schematic after the soft
 start moved to rppd at the default chgtol; the drawn core now needs chgtol = 1e-16 (listed as
 chgtol_extracted), and a conversion at that tolerance took about 32 s of wall time with two runs
-sharing the machine (conv at ff_hot, 29.8 kOhm). These earlier figures stand until the next record: The whole
+sharing the machine (conv at ff_hot, 29.8 kOhm). In the clean-clone run of this design on 2026-12-23 (with an empty HOME), `bash .ci/run` took
+28.1 min of wall time with both configurations: 1618 s for signoff/mitre_strap.toml (SIGNOFF OPEN,
+every failure listed) and 9 s for signoff/sense_core.toml (SIGNOFF PASS). The previous landing's
+record, for comparison: The whole
 `bash .ci/run` took 1775 s (29.6 min) of wall time in a clean clone with an empty HOME, of which
 `signoff run` took 1762 s; its conv rows ask for 192 conversions (96 at tt, 48 at each other corner).
 
