@@ -86,14 +86,7 @@ foreach corner $corners {
     file mkdir [file join build crossings]
     set command [list signoff sim $config {*}$benches --corner $name --samples 0 -j $jobs --out $out]
     puts "crossings: $name ([join $benches {, }])"
-    set begin [clock seconds]
-    set code [catch {exec {*}$command > $log 2>@1} message options]
-    set exit 0
-    if {$code} {
-        set exit [lindex [dict get $options -errorcode] end]
-        if {![string is integer -strict $exit]} { set exit -1 }
-    }
-    set seconds [expr {[clock seconds] - $begin}]
+    lassign [run_logged $command $log] exit seconds
     set text [expr {[file exists $log] ? [read_text $log] : ""}]
     if {[catch {row_verdicts $text} verdicts]} {
         set verdicts [dict create]

@@ -47,13 +47,7 @@ set log $out.log
 file mkdir [file dirname $log]
 puts "mismatch: $samples samples of thresh, reg and tdyn at [join $corners {, }], seed $seed, $jobs cores"
 set started [clock seconds]
-set code [catch {exec {*}$command > $log 2>@1} message options]
-set exit 0
-if {$code} {
-    set exit [lindex [dict get $options -errorcode] end]
-    if {![string is integer -strict $exit]} { set exit -1 }
-}
-set elapsed [expr {[clock seconds] - $started}]
+lassign [run_logged $command $log] exit elapsed
 puts "mismatch: signoff exit $exit after [format %.1f [expr {$elapsed / 60.0}]] min"
 set text [expr {[file exists $log] ? [read_text $log] : ""}]
 if {[catch {row_verdicts $text} verdicts]} {

@@ -17,6 +17,18 @@ proc fails {label script pattern} {
     result "$label fails" [expr {$code == 1 && [string match $pattern $message]}] "(code $code: $message)"
 }
 
+# run_logged: the command's exit code and its output in the log
+puts "  running a command"
+set runlog [file join $work records_run.log]
+file mkdir $work
+lassign [run_logged [list sh -c "echo twelve; exit 3"] $runlog] code seconds
+near "exit code of a command that exits 3" $code 3 0
+result "its output is in the log" [string match "twelve*" [read_text $runlog]] ""
+lassign [run_logged [list sh -c "echo fine"] $runlog] code seconds
+near "exit code of a command that passes" $code 0 0
+lassign [run_logged [list /nonexistent/command] $runlog] code seconds
+result "a missing command gives no exit 0" [expr {$code != 0}] "(got $code)"
+
 # sigma: sample standard deviation, n - 1
 puts "  statistics"
 near "sigma of 1 2 3 4 5" [sigma {1 2 3 4 5}] 1.58114 1e-5

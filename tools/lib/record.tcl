@@ -377,3 +377,15 @@ proc write_text {path text} {
     puts -nonewline $fd $text
     close $fd
 }
+
+# run a command with its output into log; returns {exit seconds}, exit -1 when no code was given
+proc run_logged {command log} {
+    set begin [clock seconds]
+    set code [catch {exec {*}$command > $log 2>@1} message options]
+    set exit 0
+    if {$code} {
+        set exit [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $exit]} { set exit -1 }
+    }
+    return [list $exit [expr {[clock seconds] - $begin}]]
+}
