@@ -17,7 +17,7 @@ JOBS       ?= 2
 SAMPLES    ?= 200
 SEED       ?= 7
 
-.PHONY: all netlists rtl layout layout-png sim cell convert signoff crossings mismatch test clean
+.PHONY: all netlists rtl layout layout-png sim cell convert signoff datasheet crossings mismatch test clean
 
 all: netlists rtl layout
 
@@ -65,8 +65,20 @@ cell: all
 convert: all
 	tclsh tools/convert.tcl $(STRAP)
 
+# every configuration, as CI runs them
 signoff: all
-	signoff run $(CONFIG)
+	signoff run signoff/mitre_strap.toml
+	signoff run signoff/sense_core.toml
+
+# doc/datasheet.md and its curves from the last `make signoff` (or CI) run and the records
+datasheet: build/venv/matplotlib.stamp
+	python3 tools/datasheet.py
+	build/venv/bin/python tools/datasheet_plots.py
+
+build/venv/matplotlib.stamp: tools/datasheet-requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r $<
+	touch $@
 
 # short benches at the crossings of the ranges, outside CI: writes doc/crossings.md
 crossings: all

@@ -74,5 +74,10 @@ foreach node res xana.pg xana.isr xana.xcore.x xana.xcore.gc
 end
 let rail_mv = rail * 1000
 echo "rail_mv = $&rail_mv"
+
+* RES and ENA against time, for the datasheet's start-up curve (make datasheet)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_res.txt v(res) v(vref) v(ena)
 .endc
 .end
