@@ -167,9 +167,8 @@ also names every part of the specification not built yet.
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the open items |
 | tests/ | the project's tests: netlists, the sequencer bench, known-answer tests of the benches' measurements, the drawn core's matching, planted faults |
 | layout/ | the drawn sense core (`make layout` writes build/gds/sense_core.gds) and the generator of its picture (`make layout-png`) |
-| crossings/ | the configuration of the crossing corners that `make crossings` runs |
-| tools/convert.tcl | `make convert` |
-| tools/crossings.tcl, tools/mismatch.tcl | `make crossings` and `make mismatch`, which write doc/crossings.md and doc/mismatch.md |
-| tools/crossings.tcl, tools/mismatch.tcl | `make crossings` and `make mismatch`, with their shared procedures in tools/lib/ |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` and never by CI |
+| tools/convert.tcl | `make convert` |
+| tools/crossings.tcl, tools/mismatch.tcl | `make crossings` and `make mismatch`, which write doc/crossings.md and doc/mismatch.md, with their shared procedures in tools/lib/ |
+| tools/datasheet.py, tools/datasheet_plots.py | `make datasheet`: doc/datasheet.md and its curves from the last sign-off run and the records |
 | doc/ | the design review table, the design failures met, and the crossings and mismatch records |
