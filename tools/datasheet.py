@@ -168,6 +168,45 @@ def results_table(rows, specs, run, core=False):
     return "\n".join(out)
 
 
+def names_in_order(rows, specs):
+    """The row name of each table row, matched by its words; rows of equal words take names in order."""
+    queue = {}
+    for spec in specs:
+        queue.setdefault(spec.get("about"), []).append(spec["name"])
+    names = []
+    for row in rows:
+        words = row["Row"].replace("\\|", "|")
+        if not queue.get(words):
+            raise DatasheetError(f"no row of the configuration is left with the words '{words}'")
+        names.append(queue[words].pop(0))
+    return names
+
+
+def readme_table(rows, specs, core_rows, core_specs):
+    out = ["| row | limit | worst | unit | where | status | view |", "|---|---|---|---|---|---|---|"]
+    for table, spec_list, core in ((rows, specs, False), (core_rows, core_specs, True)):
+        for name, row in zip(names_in_order(table, spec_list), table):
+            status = row["Status"].replace(" on the schematic", "")
+            out.append(f"| {name} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Where']} | "
+                       f"{status} | {view_of(row['Row'], spec_list, core)} |")
+    return "\n".join(out)
+
+
+README_START = "<!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->"
+README_END = "<!-- end of results -->"
+
+
+def with_results(readme, table, stamp, verdicts):
+    """The README with its results block replaced."""
+    if readme.count(README_START) != 1 or readme.count(README_END) != 1:
+        raise DatasheetError("README: the results block's markers are not there once each")
+    head, rest = readme.split(README_START)
+    _, tail = rest.split(README_END)
+    block = (f"{README_START}\n\nFrom `signoff run` of {stamp} ({verdicts}); every figure's view is in the last "
+             "column, and doc/datasheet.md has the same rows with their runs.\n\n" + table + "\n\n")
+    return head + block + README_END + tail
+
+
 def least_greatest(values, row):
     picked = [value for name, _, value, _, _ in values if name == row]
     if not picked:
@@ -373,7 +412,10 @@ def write(args):
     md.append("| item | reason |\n|---|---|")
     md += [f"| {key} | {reason} |" for key, reason in pending]
     md.append("")
-    return "\n".join(md)
+    readme = with_results(read(args.readme), readme_table(table, specs, core_table, core_specs), stamp,
+                          f"signoff/mitre_strap.toml {report['verdict']}, signoff/sense_core.toml "
+                          f"{core_report['verdict']}") if args.readme else None
+    return "\n".join(md), readme
 
 
 def main(argv=None):
@@ -387,15 +429,20 @@ def main(argv=None):
     parser.add_argument("--crossings", default="doc/crossings.md")
     parser.add_argument("--mismatch", default="doc/mismatch.md")
     parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--readme", default="README.md", help="README whose results block is rewritten; '' for none")
     args = parser.parse_args(argv)
     try:
-        text = write(args)
+        text, readme = write(args)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     with open(args.out, "w", encoding="utf-8") as handle:
         handle.write(text)
     print(f"datasheet: wrote {args.out}")
+    if readme is not None:
+        with open(args.readme, "w", encoding="utf-8") as handle:
+            handle.write(readme)
+        print(f"datasheet: wrote the results block of {args.readme}")
     return 0
 
 
