@@ -17,7 +17,7 @@ JOBS       ?= 2
 SAMPLES    ?= 200
 SEED       ?= 7
 
-.PHONY: all netlists rtl layout layout-png sim cell convert signoff crossings mismatch test clean
+.PHONY: all netlists rtl layout layout-png sim cell convert signoff crossings mismatch flow test clean
 
 all: netlists rtl layout
 
@@ -75,6 +75,10 @@ crossings: all
 # fixed-seed mismatch of thresh, reg and tdyn at three corners, outside CI: writes doc/mismatch.md
 mismatch: all
 	tclsh tools/mismatch.tcl --samples $(SAMPLES) --seed $(SEED) -j $(JOBS)
+
+# strap_ctrl through the stock OpenROAD flow: prints its slack and violations
+flow:
+	tclsh tools/flow.tcl build/flow
 
 test: all
 	tclsh tests/run.tcl
