@@ -106,7 +106,7 @@ at the typical corner; the next column is the worst over tt, ss_cold and ff_hot.
 | trip_dynamic (project row, second review case 1) | 1 | 1 | 1 at every corner | met |
 | trip_dynamic_mismatch, 30 samples | 1 | 30 of 30 | (tt only) | met |
 | model_agree, logic_bench, logic_reset | | | | not built, listed |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | not built, listed |
+| flow_setup_slack, flow_hold_slack, flow_violations (strap_ctrl routed by the stock flow, 5 % derate; flow bench, 2026-12-23) | at least 0 ns, at least 0 ns, 0 | 598.67 ns setup at slow, 0.11 ns hold at fast, 0 violations (the deck's chip-level density rules apart, listed as flow_density) | (no corners: the flow's own slow and fast Liberty) | met |
 
 Printed beside the rows, from the same run:
 
@@ -169,6 +169,7 @@ also names every part of the specification not built yet.
 | layout/ | the drawn sense core (`make layout` writes build/gds/sense_core.gds) and the generator of its picture (`make layout-png`) |
 | crossings/ | the configuration of the crossing corners that `make crossings` runs |
 | tools/convert.tcl | `make convert` |
+| flow/, tools/flow.tcl | `make flow`: strap_ctrl through the stock OpenROAD flow (its config.mk, SDC and hooks) into build/flow, printing slack and violations from the flow's reports |
 | tools/crossings.tcl, tools/mismatch.tcl | `make crossings` and `make mismatch`, which write doc/crossings.md and doc/mismatch.md |
 | tools/crossings.tcl, tools/mismatch.tcl | `make crossings` and `make mismatch`, with their shared procedures in tools/lib/ |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` and never by CI |
