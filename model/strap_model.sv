@@ -1,0 +1,234 @@
+// strap_model: real-number model of the strap conversion
+//
+// The analog of mitre-strap as its equations, from RES to CMPL:
+//   V(RES) = vref + reg_error(I)            regulator error at the pin current
+//   I(RES) = V(RES) / r_strap               the strap
+//   ISNS   = sense_ratio(I(RES)) * I(RES)   replica sense and divider
+//   IDAC   = IDREF * sum dac[b] bit_weight[b]
+//   cmpl   = ISNS > IDAC + cmp_offset, once t >= t(ena rise) + startup_us(r_strap)
+// While ena is low, or before the start-up delay, I(RES) is 0 and cmpl is 0 (icmp clamps CMP).
+//
+// Every parameter comes from the file named by +model_params=FILE, written by the block runs
+// (tools/lib/blocks.tcl), one item a line, '#' starts a comment:
+//   reg_error     <pin current uA> <V(RES) - VREF mV>
+//   sense_ratio   <pin current uA> <ISNS / I(RES)>
+//   bit_weight    <b> <I(bit b) / IDREF>            b = 0..7
+//   idref_na      <IDREF nA>
+//   cmp_offset_na <ISNS-referred offset nA>
+//   startup_us    <strap ohm> <ENA rise to RES ready, us>
+// Tables interpolate linearly in the log of their first column and hold their end values outside.
+`timescale 1ns / 1ps
+
+module strap_model (
+    input  logic       ena,      // strap_ctrl's ena: analog on
+    input  logic [7:0] dac,      // strap_ctrl's dac
+    input  real        r_strap,  // the strap, ohm
+    input  real        vref,     // VREF, V
+    output logic       cmpl      // to strap_ctrl's cmpl; never X or Z
+);
+
+  localparam int MAXROWS = 64;
+
+  // three tables, x ascending (log-interpolated) against y
+  localparam int REG = 0;      // uA -> mV
+  localparam int SENSE = 1;    // uA -> ISNS / I(RES)
+  localparam int STARTUP = 2;  // ohm -> us
+  int     tab_n[3];
+  real    tab_x[3][MAXROWS];
+  real    tab_y[3][MAXROWS];
+  real    bit_weight[8];
+  bit     have_bit[8];
+  real    idref;        // A
+  real    cmp_offset;   // A
+  bit     have_idref;
+  bit     have_offset;
+
+  // ---- parameter file ----
+
+  // insert (x, y) in ascending x; a repeated x is an error
+  task automatic table_add(input int t, input real x, input real y, input string what);
+    int k;
+    if (!(x > 0.0)) $fatal(1, "strap_model: %s needs a positive first column, got %g", what, x);
+    if (tab_n[t] >= MAXROWS) $fatal(1, "strap_model: more than %0d %s lines", MAXROWS, what);
+    k = tab_n[t];
+    while (k > 0 && tab_x[t][k-1] > x) begin
+      tab_x[t][k] = tab_x[t][k-1];
+      tab_y[t][k] = tab_y[t][k-1];
+      k--;
+    end
+    if (k > 0 && tab_x[t][k-1] == x) $fatal(1, "strap_model: %s %g given twice", what, x);
+    tab_x[t][k] = x;
+    tab_y[t][k] = y;
+    tab_n[t]++;
+  endtask
+
+  // the text of a line before any '#'
+  function automatic string uncomment(input string line);
+    for (int i = 0; i < line.len(); i++)
+      if (line[i] == "#") return line.substr(0, i - 1);
+    return line;
+  endfunction
+
+  task automatic read_params();
+    string file, line, body, key, extra;
+    int fd, n, lineno, b;
+    real a, v;
+    if (!$value$plusargs("model_params=%s", file))
+      $fatal(1, "strap_model: no +model_params=FILE");
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "strap_model: cannot open parameter file %s", file);
+    lineno = 0;
+    while ($fgets(line, fd) > 0) begin
+      lineno++;
+      body = uncomment(line);
+      if ($sscanf(body, "%s", key) < 1) continue;
+      if (key == "bit_weight") begin
+        n = $sscanf(body, "%s %d %f %s", key, b, v, extra);
+        if (n != 3 || b < 0 || b > 7)
+          $fatal(1, "strap_model: %s line %0d does not parse: %s", file, lineno, line);
+        bit_weight[b] = v;
+        have_bit[b] = 1;
+      end else if (key == "idref_na" || key == "cmp_offset_na") begin
+        n = $sscanf(body, "%s %f %s", key, v, extra);
+        if (n != 2) $fatal(1, "strap_model: %s line %0d does not parse: %s", file, lineno, line);
+        if (key == "idref_na") begin
+          idref = v * 1e-9;
+          have_idref = 1;
+        end else begin
+          cmp_offset = v * 1e-9;
+          have_offset = 1;
+        end
+      end else if (key == "reg_error" || key == "sense_ratio" || key == "startup_us") begin
+        n = $sscanf(body, "%s %f %f %s", key, a, v, extra);
+        if (n != 3) $fatal(1, "strap_model: %s line %0d does not parse: %s", file, lineno, line);
+        if (key == "reg_error") table_add(REG, a, v, key);
+        else if (key == "sense_ratio") table_add(SENSE, a, v, key);
+        else table_add(STARTUP, a, v, key);
+      end else begin
+        $fatal(1, "strap_model: %s line %0d has an unknown item: %s", file, lineno, line);
+      end
+    end
+    $fclose(fd);
+
+    // every parameter present
+    if (tab_n[REG] == 0) $fatal(1, "strap_model: no reg_error in %s", file);
+    if (tab_n[SENSE] == 0) $fatal(1, "strap_model: no sense_ratio in %s", file);
+    if (tab_n[STARTUP] == 0) $fatal(1, "strap_model: no startup_us in %s", file);
+    for (int k = 0; k < 8; k++)
+      if (!have_bit[k]) $fatal(1, "strap_model: no bit_weight %0d in %s", k, file);
+    if (!have_idref) $fatal(1, "strap_model: no idref_na in %s", file);
+    if (!have_offset) $fatal(1, "strap_model: no cmp_offset_na in %s", file);
+    if (!(idref > 0.0)) $fatal(1, "strap_model: idref_na must be positive in %s", file);
+  endtask
+
+  // ---- equations ----
+
+  // linear interpolation in ln(x), end values held outside the table
+  function automatic real lookup(input int t, input real x);
+    int last;
+    real f;
+    last = tab_n[t] - 1;
+    if (x <= tab_x[t][0]) return tab_y[t][0];
+    if (x >= tab_x[t][last]) return tab_y[t][last];
+    for (int k = 1; k <= last; k++)
+      if (x <= tab_x[t][k]) begin
+        f = ($ln(x) - $ln(tab_x[t][k-1])) / ($ln(tab_x[t][k]) - $ln(tab_x[t][k-1]));
+        return tab_y[t][k-1] + f * (tab_y[t][k] - tab_y[t][k-1]);
+      end
+    return tab_y[t][last];
+  endfunction
+
+  // V(RES) - VREF at pin current i (A), in V
+  function automatic real reg_error(input real i);
+    return lookup(REG, i * 1e6) * 1e-3;
+  endfunction
+
+  // ISNS / I(RES) at pin current i (A)
+  function automatic real sense_ratio(input real i);
+    return lookup(SENSE, i * 1e6);
+  endfunction
+
+  // ENA rise to RES ready for strap r (ohm), in ns
+  function automatic real startup_ns(input real r);
+    return lookup(STARTUP, r) * 1e3;
+  endfunction
+
+  // I(RES) = (vref + reg_error(I)) / r, solved by fixed-point steps (the error is millivolts)
+  function automatic real pin_current(input real r, input real v);
+    real i;
+    i = v / r;
+    for (int k = 0; k < 8; k++) i = (v + reg_error(i)) / r;
+    return i;
+  endfunction
+
+  // ISNS at pin current i
+  function automatic real isns(input real i);
+    return sense_ratio(i) * i;
+  endfunction
+
+  // IDAC = IDREF * sum of dac[b] * bit_weight[b]; an unknown bit counts as off
+  function automatic real idac(input logic [7:0] code);
+    real sum;
+    sum = 0.0;
+    for (int b = 0; b < 8; b++)
+      if (code[b] === 1'b1) sum += bit_weight[b];
+    return idref * sum;
+  endfunction
+
+  // ---- time: ena, start-up delay, decision ----
+
+  realtime t_rise;   // last rise of ena
+  logic    ena_was;  // ena as last seen
+  bit      loaded;
+
+  // 1 once RES is ready: ena high for startup_ns(r_strap)
+  function automatic bit ready();
+    return loaded && ena === 1'b1 && $realtime >= t_rise + startup_ns(r_strap);
+  endfunction
+
+  // the comparator's decision now
+  task automatic decide();
+    real i;
+    if (!ready()) begin
+      cmpl = 1'b0;
+      return;
+    end
+    if (!(r_strap > 0.0)) $fatal(1, "strap_model: r_strap must be positive, got %g", r_strap);
+    i = pin_current(r_strap, vref);
+    cmpl = (isns(i) > idac(dac) + cmp_offset) ? 1'b1 : 1'b0;
+  endtask
+
+  // wake at the end of the start-up delay as it stands for the present strap
+  task automatic wake();
+    realtime left;
+    if (!loaded || ena !== 1'b1 || !(r_strap > 0.0)) return;
+    left = t_rise + startup_ns(r_strap) - $realtime;
+    if (left > 0)
+      fork
+        begin
+          #(left);
+          decide();
+        end
+      join_none
+  endtask
+
+  initial begin
+    cmpl = 1'b0;
+    t_rise = 0;
+    read_params();
+    loaded = 1;
+    wake();
+    decide();
+  end
+
+  // a rise of ena starts the delay; a new strap moves its end
+  always @(ena or r_strap) begin
+    if (ena === 1'b1 && ena_was !== 1'b1) t_rise = $realtime;
+    ena_was = ena;
+    wake();
+    decide();
+  end
+
+  always @(dac or vref) decide();
+
+endmodule
