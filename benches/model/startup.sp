@@ -1,0 +1,44 @@
+model block startup: ENA rise to RES ready, 30.1 kOhm and 1.21 MOhm with 100 pF, whole analog
+.param vref=1.4 cload=100p
+.csparam vddl_c = {vddl}
+
+.include $ROOT/netlist/strap_analog.spice
+.include $ROOT/benches/fixture.spice
+
+* ENA rises at 2 us with a gate's edge and resistance; DAC at the first threshold code
+vena ena_s 0 pwl(0 0 2u 0 2.001u {vddl})
+rena ena_s ena 2k
+vdon don 0 {vddl}
+vdoff doff 0 0
+xana vdd vddl 0 vref ibias res ena doff doff doff doff doff don don don cmpl strap_analog
+
+* the drawn cascode's well at X: the kit's n-well junction capacitance (the extraction has none)
+.include $ROOT/benches/well.spice
+dwellarea 0 xana.xcore.x well_area area=60.57 pj=31.28
+dwelledge 0 xana.xcore.x well_edge area=1e-10 pj=14.4
+ccmpl cmpl 0 5f
+
+rstrap res 0 30100
+cload res 0 {cload}
+
+.save v(res) v(ena)
+
+.control
+* ready: the last time RES is 3 mV from its value at the end (130 us), from ENA at VDDL / 2
+let k = 0
+foreach r 30100 1210000
+  let k = k + 1
+  alter rstrap $r
+  tran 20n 130u
+  let half = vddl_c / 2
+  meas tran t_ena when v(ena) = half rise=1
+  meas tran v_end find v(res) at=130u
+  let dev = abs(v(res) - v_end)
+  meas tran t_last when dev = 0.003 fall=last
+  let ready_us = (t_last - t_ena) * 1e6
+  echo "startup{$&k}_ohm = $r"
+  echo "startup{$&k}_us = $&ready_us"
+  setplot const
+end
+.endc
+.end
