@@ -2,7 +2,8 @@
 //
 // At each threshold code of strap_ctrl's table, with ena high and past the start-up delay,
 // bisect r_strap (in its log) to where cmpl changes, and print the pin current there
-// (tripK_ua) and the strap (tripK_ohm). VREF is +vref=V (1.4 unless given).
+// (tripK_ua) and the strap (tripK_ohm). Then, with dac = 0, the time from the rise of ena to
+// that of cmpl at three straps (readyK_ohm, readyK_us). VREF is +vref=V (1.4 unless given).
 `timescale 1ns / 1ps
 
 module trips_tb;
@@ -28,6 +29,8 @@ module trips_tb;
     #1;
     c = cmpl;
   endtask
+
+  real straps[3] = '{30100.0, 107000.0, 1210000.0};
 
   initial begin
     real lo, hi, mid, v;
@@ -77,6 +80,24 @@ module trips_tb;
     ena = 1'b0;
     decision(1.0e3, c);
     if (c !== 1'b0) $fatal(1, "trips_tb: cmpl %b with ena low", c);
+
+    // start-up: ena rise to cmpl rise with the DAC at 0, to 1 ns
+    foreach (straps[k]) begin
+      realtime t_on;
+      int waited;
+      ena = 1'b0;
+      decision(straps[k], c);
+      ena = 1'b1;
+      t_on = $realtime;
+      waited = 0;
+      while (cmpl !== 1'b1 && waited < 10_000_000) begin
+        #1;
+        waited++;
+      end
+      if (cmpl !== 1'b1) $fatal(1, "trips_tb: cmpl never rose at %g ohm with the DAC at 0", straps[k]);
+      $display("ready%0d_ohm = %.1f", k + 1, straps[k]);
+      $display("ready%0d_us = %.3f", k + 1, ($realtime - t_on) / 1000.0);
+    end
     $finish;
   end
 
