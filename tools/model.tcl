@@ -5,8 +5,9 @@
 #   blocks/     the block runs of benches/model/ (transistors, the sense core extracted), which
 #               write blocks/model_params.txt (tools/lib/blocks.tcl)
 #   model/      model/trips_tb.sv in Icarus on those parameters: the model's seven trips
-#   thresh/     benches/thresh.sp run here on its own: the transistors' seven trips, whole analog
-#               with the extracted core
+#   thresh/     benches/model/thresh.sp, thresh's method (DC sweep of the strap, CMP through
+#               VDD / 2) with a wide search first: the transistors' seven trips, whole analog
+#               with the extracted core, a run of its own
 # and prints model_trip1_ua .. model_trip7_ua (the model), transistor_trip1_ua ..
 # transistor_trip7_ua (the transistors) and agree_pct, the worst of the seven
 # |model / transistors - 1| in percent. Any failed run exits 1.
@@ -46,17 +47,18 @@ proc model::model_trips {params folder} {
     return [model::trips $log "the model (trips_tb)"]
 }
 
-# The transistors' trips: benches/thresh.sp with the corner's header and cells, in FOLDER;
+# The transistors' trips: benches/model/thresh.sp with the corner's header and cells, in FOLDER;
 # a FAKE file stands in for netlist/strap_analog.spice in the known-answer tests.
 proc model::transistor_trips {folder {fake ""}} {
     variable root
-    set deck [file join $root benches thresh.sp]
+    set deck [file join $root benches model thresh.sp]
     if {$fake ne ""} {
         file mkdir [file join $folder ..]
         set fd [open $deck r]
         set text [read $fd]
         close $fd
         set text [string map [list {$ROOT/netlist/strap_analog.spice} $fake] $text]
+        # a fake models X itself: no well junction
         set text [join [lsearch -all -inline -not -regexp [split $text \n] {^dwell}] \n]
         set deck [file join [file dirname $folder] thresh_fake.sp]
         set fd [open $deck w]

@@ -53,7 +53,8 @@ xio1 ioc ir isup isup sg13_hv_pmos w=4u l=20u ng=1 m=1
 xio2 isr ir ioc isup sg13_hv_pmos w=1u l=20u ng=1 m=1
 
 .control
-* each threshold code: sweep ISR across the trip, read ISNS - IDAC where CMP crosses VDD / 2
+* each threshold code: IDAC with ISR off, then ISR swept across the trip around twice that;
+* the offset is ISNS - IDAC where CMP crosses VDD / 2
 let codes = vector(7)
 compose codes values 7 14 24 41 65 100 152
 let half = vdd_c / 2
@@ -76,8 +77,13 @@ while k lt 7
   alter vd2 dc = $&level2
   alter vd1 dc = $&level1
   alter vd0 dc = $&level0
-  let i_lo = 2 * c * 15.625e-9 * 0.8
-  let i_hi = 2 * c * 15.625e-9 * 1.25
+  alter iisr dc = 0
+  op
+  let idac_op = i(vdac)
+  set plot_op = $curplot
+  setplot const
+  let i_lo = 2 * {$plot_op}.idac_op * 0.9
+  let i_hi = 2 * {$plot_op}.idac_op * 1.12
   let step = (i_hi - i_lo) / 200
   dc iisr $&i_lo $&i_hi $&step
   let cmp = v(xcmp.cmp)
