@@ -181,9 +181,9 @@ module strap_model (
   logic    ena_was;  // ena as last seen
   bit      loaded;
 
-  // 1 once RES is ready: ena high for startup_ns(r_strap)
+  // 1 once RES is ready: ena high for startup_ns(r_strap), to the 1 ps that a delay rounds to
   function automatic bit ready();
-    return loaded && ena === 1'b1 && $realtime >= t_rise + startup_ns(r_strap);
+    return loaded && ena === 1'b1 && $realtime + 0.001 >= t_rise + startup_ns(r_strap);
   endfunction
 
   // the comparator's decision now

@@ -164,6 +164,9 @@ also names every part of the specification not built yet.
 | rtl/strap_ctrl.sv | the sequencer; benches run it in ngspice through d_cosim and Icarus |
 | benches/ | sign-off benches (plain ngspice decks) and the shared bench fixture |
 | benches/cells/ | each leaf cell's own short bench |
+| benches/model/ | the model bench's block runs (reg, startup, sense, idac, icmp) and its transistor trips (thresh's method, a run of its own) |
+| model/ | the real-number SystemVerilog model of the conversion (strap_model.sv) and the Icarus bench of its seven trips (trips_tb.sv) |
+| tools/model.tcl, tools/lib/blocks.tcl | the command bench `model` (`make sim BENCH=model`): block runs at the corner, the model's parameter file, model and transistor trips, agree_pct |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the open items |
 | tests/ | the project's tests: netlists, the sequencer bench, known-answer tests of the benches' measurements, the drawn core's matching, planted faults |
 | layout/ | the drawn sense core (`make layout` writes build/gds/sense_core.gds) and the generator of its picture (`make layout-png`) |

@@ -181,3 +181,22 @@ as the kit's whole n-well diode subcircuit, whose leakage diodes also reported t
 benches now add only its capacitance terms (benches/well.spice). chgtol = 1e-16 lets the
 conversion through (code 7 at 89.3 us at 29.799 kOhm); the cause in the extracted netlist at that
 edge is not found, and the item is listed in signoff/pending.
+
+## model: the comparator and trip searches lost a moved trip
+The first model bench searched each trip in a window around its nominal current: icmp's offset
+sweep of ISR from 0.8 to 1.25 times twice code x 15.625 nA, and the transistor trips in thresh's
+own window of 0.6 to 1.6 times code x 0.25 uA. With bit 7 of idac drawn at half its units (the
+planted fault), IDAC at code 152 falls to 88 LSB, so both searches found no crossing and the bench
+stopped with a failed measure (model at tt, on a patched copy) instead of printing a trip out of
+its bounds. The icmp deck now reads IDAC at each code first and sweeps around twice that, and the
+transistor trips are searched from 0.3 to 3 times nominal before a fine search within 4 % of the
+crossing (benches/model/thresh.sp); a comparator fake that trips at 0.6 times nominal is among
+the known-answer tests.
+
+## model: cmpl never rose after a start-up delay that rounds down
+strap_model wakes itself at the end of the start-up delay with a delay of ENA rise + startup_us
+less now, which the 1 ps time step rounds; where it rounded down, the wake-up found the delay
+not yet over by a fraction of a picosecond and cmpl stayed low for good. trips_tb's start-up
+check met it at 107 kOhm on the block runs of tt and ss_cold (model at tt and ss_cold, failed
+runs) and not at ff_hot. RES now counts as ready within the 1 ps step, and the hand-made
+parameters of the known-answer tests hold a delay that rounds down.
