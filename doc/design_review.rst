@@ -32,7 +32,7 @@ the ``signoff run`` of ``bash .ci/run``, which give the same figures.
      - high
      - dac = CODE_1 from ena and through the wait; STEP = 5 (R2-1), the decision uses CMPL
        sampled 3 us after the DAC moved.
-     - convert rows at 1197.9, 1210 and 1222.1 kOhm; the strap_ctrl bench in tests/rtl checks
+     - convert rows at 1197.9, 1210 and 1222.1 kOhm; the logic bench (benches/logic) checks
        dac during the wait. Result at tt: every one of them reads 0.
    * - DR3
      - Polarity: a non-inverting shifter into a PMOS switch, or an inverting comparator path,
@@ -58,7 +58,8 @@ the ``signoff run`` of ``bash .ci/run``, which give the same figures.
      - medium
      - EN low clears every flop of strap_ctrl at once, synchronisers included; its rise is
        released through two flops.
-     - strap_ctrl bench in tests/rtl: EN falls with CLK stopped; CLK starts after EN.
+     - logic bench (benches/logic): EN falls with CLK stopped; CLK starts after EN; the reset
+       test (logic_reset row).
    * - DR7
      - VDDL absent with VDD up: ls_up latches come up at random, the analog may start.
      - medium

@@ -60,24 +60,6 @@ foreach line [split $text \n] {
 }
 result "strap_analog instances match the leaves" [expr {[llength $wrong] == 0}] "($wrong)"
 
-# sequencer bench in Icarus
-puts "strap_ctrl bench"
-set vvp [file join $work strap_ctrl_tb.vvp]
-if {[catch {exec iverilog -g2012 -Wall -o $vvp [file join $root rtl strap_ctrl.sv] \
-        [file join $root tests rtl strap_ctrl_tb.sv] 2>@1} message]} {
-    result "strap_ctrl bench compiles" 0 "($message)"
-} else {
-    catch {exec vvp -n $vvp 2>@1} log
-    set ok [regexp -line {^(\d+) passed, (\d+) failed$} $log -> bench_pass bench_fail]
-    foreach line [split $log \n] {
-        if {[string match "FAIL*" $line]} { puts "        $line" }
-    }
-    result "strap_ctrl bench ran" $ok
-    if {$ok} {
-        result "strap_ctrl bench: $bench_pass checks pass" [expr {$bench_fail == 0 && $bench_pass > 0}] "($bench_fail failed)"
-    }
-}
-
 # the drawn core's matching, read from its GDS: the drawn core passes, an off-centre replica
 # and a lost pass unit fail, and so does a GDS that is not there
 puts "sense_core layout"

@@ -164,8 +164,10 @@ also names every part of the specification not built yet.
 | rtl/strap_ctrl.sv | the sequencer; benches run it in ngspice through d_cosim and Icarus |
 | benches/ | sign-off benches (plain ngspice decks) and the shared bench fixture |
 | benches/cells/ | each leaf cell's own short bench |
+| benches/logic/ | the logic bench around strap_ctrl and the model (every strap at nominal and +-1 % at both VREF ends, EN falling mid-conversion, CLK stopped, CLK after EN, DONE and CODE held) and the reset test, which counts every unknown output after EN falls; both run in Icarus |
+| tools/logic.tcl | the command bench `logic`: the model's block runs at the corner, then both benches, printing failures and x_outputs |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the open items |
-| tests/ | the project's tests: netlists, the sequencer bench, known-answer tests of the benches' measurements, the drawn core's matching, planted faults |
+| tests/ | the project's tests: netlists, the logic bench on an ideal comparator, known-answer tests of the benches' measurements, the drawn core's matching, planted faults |
 | layout/ | the drawn sense core (`make layout` writes build/gds/sense_core.gds) and the generator of its picture (`make layout-png`) |
 | crossings/ | the configuration of the crossing corners that `make crossings` runs |
 | tools/convert.tcl | `make convert` |
