@@ -69,7 +69,7 @@ module strap_logic_tb;
           "ena 0 done 0 dac 0 code 0 cmpl 0", outputs());
   endtask
 
-  // Wait for DONE or the watchdog; returns the time DONE rose, or -1.
+  // Wait up to 150 us for DONE; returns the time DONE rose, or -1.
   task automatic wait_done(output realtime t_done);
     t_done = -1.0;
     fork
@@ -102,6 +102,7 @@ module strap_logic_tb;
     end
     #1;
     $display("  %s: code %0d, DONE %0.3f us after EN", what, code, (t_done - t_start) / 1000.0);
+
     // the DAC steps through the thresholds up to the first one above the strap
     expected_count = (want == 3'd7) ? 7 : want + 1;
     same = step_count == expected_count;
@@ -157,7 +158,6 @@ module strap_logic_tb;
 
   initial begin
     realtime t_start;
-    logic [2:0] want;
 
     // EN low from power-up: cleared once the clock has run
     repeat (3) @(posedge clk);
