@@ -181,3 +181,22 @@ as the kit's whole n-well diode subcircuit, whose leakage diodes also reported t
 benches now add only its capacitance terms (benches/well.spice). chgtol = 1e-16 lets the
 conversion through (code 7 at 89.3 us at 29.799 kOhm); the cause in the extracted netlist at that
 edge is not found, and the item is listed in signoff/pending.
+
+## logic bench: Icarus queues passed to a function
+The first logic bench kept the DAC codes of a conversion in a queue and compared it with the
+expected one. Icarus 13 printed "%load/v error: Net arg not a signal?" for every conversion,
+compared queues of different lengths as equal, and crashed on a queue local to a task, while the
+bench still reached its summary with no failure. The bench now keeps the codes in a fixed array
+with a count, and the log reader fails on any error or fatal line, so a run like that one counts
+as stopped (tests/measure/logic.tcl has the case).
+
+## logic bench: the model reads every low strap as code 0
+The first signoff sim of logic at tt, with the model fed by the block runs, counted 77 failures,
+every one a code 0 in place of the strap's. The startup block run gives RES ready 63.5 us after
+ENA at 30.1 kOhm and 38.6 us at 1.21 MOhm, and the model holds CMPL low until then, but strap_ctrl
+takes its first decision from CMPL sampled 55 us after ENA; every strap below about 106 kOhm then
+reads 0 in the model (41 failures), while conv reads them right on transistors because the pin
+current passes threshold 1 long before RES is within 3 mV. The other 36 (107, 174 and 549 kOhm)
+come from the model scheduling the end of its start-up delay rounded to 1 ps: where that lands
+before the delay, CMPL stays low until the DAC moves, which it does not in the wait. Both lie in
+the model, and the row is listed in signoff/pending until the model is mended.
