@@ -195,8 +195,9 @@ The first signoff sim of logic at tt, with the model fed by the block runs, coun
 every one a code 0 in place of the strap's. The startup block run gives RES ready 63.5 us after
 ENA at 30.1 kOhm and 38.6 us at 1.21 MOhm, and the model holds CMPL low until then, but strap_ctrl
 takes its first decision from CMPL sampled 55 us after ENA; every strap below about 106 kOhm then
-reads 0 in the model (41 failures), while conv reads them right on transistors because the pin
-current passes threshold 1 long before RES is within 3 mV. The other 36 (107, 174 and 549 kOhm)
+reads 0 in the model (41 failures). On transistors the same strap reads right (conv at tt,
+30.1 kOhm, 1.386 V, 100 pF: code 7, DONE 89.3 us, extracted core), because the pin current passes
+threshold 1 long before RES is within 3 mV. The other 36 (107, 174 and 549 kOhm)
 come from the model scheduling the end of its start-up delay rounded to 1 ps: where that lands
 before the delay, CMPL stays low until the DAC moves, which it does not in the wait. Both lie in
 the model, and the row is listed in signoff/pending until the model is mended.
