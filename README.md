@@ -76,7 +76,9 @@ schematic) by `bash .ci/run`, whose `signoff run signoff/mitre_strap.toml` print
 writes build/signoff/mitre_strap/spec/table.md; those figures are not copied here yet. Rows added
 since: startup_rails, loop_pm_range (project rows) and core_ratio_error (signoff/sense_core.toml,
 which signs off with SIGNOFF PASS: DRC, LVS, extraction, core_ratio_error at most 0.036 % at the
-three corners, and the layout fault caught). The tt column is the worst over the row's conditions
+three corners, and the layout fault caught), and logic_bench and logic_reset, whose figures come
+from one `signoff sim` of the logic bench at tt (the model, fed by the block runs on the extracted
+core). The tt column is the worst over the row's conditions
 at the typical corner; the next column is the worst over tt, ss_cold and ff_hot.
 
 | row | limit | tt | worst of three corners | status |
@@ -105,7 +107,9 @@ at the typical corner; the next column is the worst over tt, ss_cold and ff_hot.
 | margin1_sigma .. margin7_sigma (goals) | at least 5 | | 14.2, 13.0, 12.2, 12.0, 12.8, 14.7, 15.2 | met |
 | trip_dynamic (project row, second review case 1) | 1 | 1 | 1 at every corner | met |
 | trip_dynamic_mismatch, 30 samples | 1 | 30 of 30 | (tt only) | met |
-| model_agree, logic_bench, logic_reset | | | | not built, listed |
+| model_agree | | | | not built, listed |
+| logic_bench, failed checks of the logic bench (model) | at most 0 | 77 | (tt only) | missed, listed |
+| logic_reset, unknown outputs after reset (model) | at most 0 | 0 | (tt only) | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | not built, listed |
 
 Printed beside the rows, from the same run:
