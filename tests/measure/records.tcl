@@ -99,9 +99,9 @@ if {[catch {mismatch_summary $spec {tt ss_cold} 3 $limits} summary]} {
     result "tdyn right at tt" [expr {[dict get $summary tdyn tt right] == 3}]
     result "tdyn wrong once at ss_cold" [expr {[dict get $summary tdyn ss_cold right] == 2}]
     near "tdyn slowest at ss_cold" [dict get $summary tdyn ss_cold slowest] 2.9 1e-9
-    set misses [dict get $summary misses]
-    result "misses name the wrong tdyn sample" [expr {[lsearch -glob $misses "trip_dynamic_mismatch at ss_cold*"] >= 0}] "($misses)"
-    result "misses name trip7's margin" [expr {[lsearch -glob $misses "margin7_sigma*"] >= 0}] "($misses)"
+    set record_misses [dict get $summary misses]
+    result "misses name the wrong tdyn sample" [expr {[lsearch -glob $record_misses "trip_dynamic_mismatch at ss_cold*"] >= 0}] "($record_misses)"
+    result "misses name trip7's margin" [expr {[lsearch -glob $record_misses "margin7_sigma*"] >= 0}] "($record_misses)"
     result "no void sample" [expr {[llength [dict get $summary void]] == 0}] "([dict get $summary void])"
     set md [mismatch_markdown $summary {tt ss_cold}]
     result "record shows trip1's margin" [string match "*| trip1 | 1.1921 .. 2.4743 | 0.035 | 0.07 |*| 7.85 |*" $md]
