@@ -76,7 +76,9 @@ schematic) by `bash .ci/run`, whose `signoff run signoff/mitre_strap.toml` print
 writes build/signoff/mitre_strap/spec/table.md; those figures are not copied here yet. Rows added
 since: startup_rails, loop_pm_range (project rows) and core_ratio_error (signoff/sense_core.toml,
 which signs off with SIGNOFF PASS: DRC, LVS, extraction, core_ratio_error at most 0.036 % at the
-three corners, and the layout fault caught). The tt column is the worst over the row's conditions
+three corners, and the layout fault caught), and logic_bench and logic_reset, whose figures come
+from one `signoff sim` of the logic bench at tt (the model, fed by the block runs on the extracted
+core). The tt column is the worst over the row's conditions
 at the typical corner; the next column is the worst over tt, ss_cold and ff_hot.
 
 | row | limit | tt | worst of three corners | status |
@@ -107,6 +109,10 @@ at the typical corner; the next column is the worst over tt, ss_cold and ff_hot.
 | trip_dynamic_mismatch, 30 samples | 1 | 30 of 30 | (tt only) | met |
 | model_agree, logic_bench, logic_reset | | | | not built, listed |
 | flow_setup_slack, flow_hold_slack, flow_violations (strap_ctrl routed by the stock flow, 5 % derate; flow bench, 2026-12-23) | at least 0 ns, at least 0 ns, 0 | 598.67 ns setup at slow, 0.11 ns hold at fast, 0 violations (the deck's chip-level density rules apart, listed as flow_density) | (no corners: the flow's own slow and fast Liberty) | met |
+| model_agree | | | | not built, listed |
+| logic_bench, failed checks of the logic bench (model) | at most 0 | 77 | (tt only) | missed, listed |
+| logic_reset, unknown outputs after reset (model) | at most 0 | 0 | (tt only) | met |
+| flow_setup_slack, flow_hold_slack, flow_violations | | | | not built, listed |
 
 Printed beside the rows, from the same run:
 
@@ -167,8 +173,10 @@ also names every part of the specification not built yet.
 | benches/model/ | the model bench's block runs (reg, startup, sense, idac, icmp) and its transistor trips (thresh's method, a run of its own) |
 | model/ | the real-number SystemVerilog model of the conversion (strap_model.sv) and the Icarus bench of its seven trips (trips_tb.sv) |
 | tools/model.tcl, tools/lib/blocks.tcl | the command bench `model` (`make sim BENCH=model`): block runs at the corner, the model's parameter file, model and transistor trips, agree_pct |
+| benches/logic/ | the logic bench around strap_ctrl and the model (every strap at nominal and +-1 % at both VREF ends, EN falling mid-conversion, CLK stopped, CLK after EN, DONE and CODE held) and the reset test, which counts every unknown output after EN falls; both run in Icarus |
+| tools/logic.tcl | the command bench `logic`: the model's block runs at the corner, then both benches, printing failures and x_outputs |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the open items |
-| tests/ | the project's tests: netlists, the sequencer bench, known-answer tests of the benches' measurements, the drawn core's matching, planted faults |
+| tests/ | the project's tests: netlists, the logic bench on an ideal comparator, known-answer tests of the benches' measurements, the drawn core's matching, planted faults |
 | layout/ | the drawn sense core (`make layout` writes build/gds/sense_core.gds) and the generator of its picture (`make layout-png`) |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` and never by CI |
 | tools/convert.tcl | `make convert` |
