@@ -135,8 +135,10 @@ the ``signoff run`` of ``bash .ci/run``, which give the same figures.
    * - DL4
      - The model's regulator error and start-up delay have no block run.
      - medium
-     - belongs to the model, which is not built yet.
-     - listed in signoff/pending (model, model_agree).
+     - the model bench runs reg (every strap) and startup (30.1 kOhm and 1.21 MOhm, 100 pF) at its
+       corner; the model takes V(RES) - VREF from reg and the rise of RES after ENA (10, 50, 90,
+       99 % and ready) from startup; the logic bench runs the same block runs at tt.
+     - model_agree at tt, ss_cold and ff_hot; logic_bench and logic_reset at tt.
    * - DL5
      - CI time: 29.6 min with the models configuration alone, and conv needs chgtol = 1e-18.
      - medium

@@ -5,8 +5,10 @@
 //   I(RES) = V(RES) / r_strap               the strap
 //   ISNS   = sense_ratio(I(RES)) * I(RES)   replica sense and divider
 //   IDAC   = IDREF * sum dac[b] bit_weight[b]
-//   cmpl   = ISNS > IDAC + cmp_offset, once t >= t(ena rise) + startup_us(r_strap)
-// While ena is low, or before the start-up delay, I(RES) is 0 and cmpl is 0 (icmp clamps CMP).
+//   cmpl   = ISNS > IDAC + cmp_offset
+// Start-up: after ena rises, V(RES) is rise(t, r_strap) times its settled value, rise going
+// piecewise-linearly through the start-up run's points (0 at the rise of ena, 1 once RES is
+// within 3 mV for good). While ena is low I(RES) is 0 and cmpl is 0 (icmp clamps CMP).
 //
 // Every parameter comes from the file named by +model_params=FILE, written by the block runs
 // (tools/lib/blocks.tcl), one item a line, '#' starts a comment:
@@ -15,8 +17,9 @@
 //   bit_weight    <b> <I(bit b) / IDREF>            b = 0..7
 //   idref_na      <IDREF nA>
 //   cmp_offset_na <ISNS-referred offset nA>
-//   startup_us    <strap ohm> <ENA rise to RES ready, us>
-// Tables interpolate linearly in the log of their first column and hold their end values outside.
+//   startup_rise  <strap ohm> <fraction of settled V(RES)> <us after ENA rise>   fraction 1: ready
+// Tables interpolate linearly in the log of their first column (the strap for startup_rise, one
+// table a fraction) and hold their end values outside.
 `timescale 1ns / 1ps
 
 module strap_model (
@@ -28,14 +31,18 @@ module strap_model (
 );
 
   localparam int MAXROWS = 64;
+  localparam int MAXFRAC = 8;
+  localparam real STEP_NS = 10.0;  // decisions while RES rises, every 10 ns
 
-  // three tables, x ascending (log-interpolated) against y
+  // tables, x ascending (log-interpolated) against y
   localparam int REG = 0;      // uA -> mV
   localparam int SENSE = 1;    // uA -> ISNS / I(RES)
-  localparam int STARTUP = 2;  // ohm -> us
-  int     tab_n[3];
-  real    tab_x[3][MAXROWS];
-  real    tab_y[3][MAXROWS];
+  localparam int RISE = 2;     // RISE + j: ohm -> us at which V(RES) reaches rise_frac[j]
+  int     tab_n[RISE + MAXFRAC];
+  real    tab_x[RISE + MAXFRAC][MAXROWS];
+  real    tab_y[RISE + MAXFRAC][MAXROWS];
+  real    rise_frac[MAXFRAC];  // fractions of the settled V(RES), ascending once read
+  int     n_frac;
   real    bit_weight[8];
   bit     have_bit[8];
   real    idref;        // A
@@ -62,6 +69,28 @@ module strap_model (
     tab_n[t]++;
   endtask
 
+  // the table of fraction f, a new one in ascending order when f is new
+  function automatic int fraction_index(input real f);
+    int j;
+    for (int k = 0; k < n_frac; k++)
+      if (rise_frac[k] == f) return k;
+    if (n_frac >= MAXFRAC) $fatal(1, "strap_model: more than %0d startup_rise fractions", MAXFRAC);
+    j = n_frac;
+    while (j > 0 && rise_frac[j - 1] > f) begin
+      rise_frac[j] = rise_frac[j - 1];
+      tab_n[RISE + j] = tab_n[RISE + j - 1];
+      for (int k = 0; k < MAXROWS; k++) begin
+        tab_x[RISE + j][k] = tab_x[RISE + j - 1][k];
+        tab_y[RISE + j][k] = tab_y[RISE + j - 1][k];
+      end
+      j--;
+    end
+    rise_frac[j] = f;
+    tab_n[RISE + j] = 0;
+    n_frac++;
+    return j;
+  endfunction
+
   // the text of a line before any '#'
   function automatic string uncomment(input string line);
     for (int i = 0; i < line.len(); i++)
@@ -72,7 +101,7 @@ module strap_model (
   task automatic read_params();
     string file, line, body, key, extra;
     int fd, n, lineno, b;
-    real a, v;
+    real a, v, f;
     if (!$value$plusargs("model_params=%s", file))
       $fatal(1, "strap_model: no +model_params=FILE");
     fd = $fopen(file, "r");
@@ -98,12 +127,16 @@ module strap_model (
           cmp_offset = v * 1e-9;
           have_offset = 1;
         end
-      end else if (key == "reg_error" || key == "sense_ratio" || key == "startup_us") begin
+      end else if (key == "reg_error" || key == "sense_ratio") begin
         n = $sscanf(body, "%s %f %f %s", key, a, v, extra);
         if (n != 3) $fatal(1, "strap_model: %s line %0d does not parse: %s", file, lineno, line);
         if (key == "reg_error") table_add(REG, a, v, key);
-        else if (key == "sense_ratio") table_add(SENSE, a, v, key);
-        else table_add(STARTUP, a, v, key);
+        else table_add(SENSE, a, v, key);
+      end else if (key == "startup_rise") begin
+        n = $sscanf(body, "%s %f %f %f %s", key, a, f, v, extra);
+        if (n != 4 || !(f > 0.0) || f > 1.0 || v < 0.0)
+          $fatal(1, "strap_model: %s line %0d does not parse: %s", file, lineno, line);
+        table_add(RISE + fraction_index(f), a, v, key);
       end else begin
         $fatal(1, "strap_model: %s line %0d has an unknown item: %s", file, lineno, line);
       end
@@ -113,7 +146,13 @@ module strap_model (
     // every parameter present
     if (tab_n[REG] == 0) $fatal(1, "strap_model: no reg_error in %s", file);
     if (tab_n[SENSE] == 0) $fatal(1, "strap_model: no sense_ratio in %s", file);
-    if (tab_n[STARTUP] == 0) $fatal(1, "strap_model: no startup_us in %s", file);
+    if (n_frac == 0 || rise_frac[n_frac - 1] != 1.0)
+      $fatal(1, "strap_model: no startup_rise of fraction 1 (ready) in %s", file);
+    for (int j = 1; j < n_frac; j++)
+      for (int k = 0; k < tab_n[RISE + j - 1]; k++)
+        if (lookup(RISE + j, tab_x[RISE + j - 1][k]) < tab_y[RISE + j - 1][k])
+          $fatal(1, "strap_model: startup_rise reaches %g before %g at %g ohm in %s",
+                 rise_frac[j], rise_frac[j - 1], tab_x[RISE + j - 1][k], file);
     for (int k = 0; k < 8; k++)
       if (!have_bit[k]) $fatal(1, "strap_model: no bit_weight %0d in %s", k, file);
     if (!have_idref) $fatal(1, "strap_model: no idref_na in %s", file);
@@ -148,9 +187,28 @@ module strap_model (
     return lookup(SENSE, i * 1e6);
   endfunction
 
-  // ENA rise to RES ready for strap r (ohm), in ns
+  // time after ENA rise at which V(RES) reaches fraction j of its settled value, strap r, in ns
+  function automatic real rise_ns(input int j, input real r);
+    return lookup(RISE + j, r) * 1e3;
+  endfunction
+
+  // ENA rise to RES ready (fraction 1) for strap r (ohm), in ns
   function automatic real startup_ns(input real r);
-    return lookup(STARTUP, r) * 1e3;
+    return rise_ns(n_frac - 1, r);
+  endfunction
+
+  // V(RES) over its settled value, t ns after ENA rose, strap r: straight between the points
+  function automatic real rise(input real t, input real r);
+    real t0, f0, t1;
+    t0 = 0.0;
+    f0 = 0.0;
+    for (int j = 0; j < n_frac; j++) begin
+      t1 = rise_ns(j, r);
+      if (t < t1) return f0 + (rise_frac[j] - f0) * (t - t0) / (t1 - t0);
+      t0 = t1;
+      f0 = rise_frac[j];
+    end
+    return 1.0;
   endfunction
 
   // I(RES) = (vref + reg_error(I)) / r, solved by fixed-point steps (the error is millivolts)
@@ -175,49 +233,40 @@ module strap_model (
     return idref * sum;
   endfunction
 
-  // ---- time: ena, start-up delay, decision ----
+  // ---- time: ena, start-up, decision ----
 
   realtime t_rise;   // last rise of ena
   logic    ena_was;  // ena as last seen
   bit      loaded;
 
-  // 1 once RES is ready: ena high for startup_ns(r_strap), to the 1 ps that a delay rounds to
-  function automatic bit ready();
-    return loaded && ena === 1'b1 && $realtime + 0.001 >= t_rise + startup_ns(r_strap);
-  endfunction
-
-  // the comparator's decision now
+  // the comparator's decision now: the pin current as far as RES has risen
   task automatic decide();
     real i;
-    if (!ready()) begin
+    if (!loaded || ena !== 1'b1) begin
       cmpl = 1'b0;
       return;
     end
     if (!(r_strap > 0.0)) $fatal(1, "strap_model: r_strap must be positive, got %g", r_strap);
-    i = pin_current(r_strap, vref);
+    i = rise($realtime - t_rise, r_strap) * pin_current(r_strap, vref);
     cmpl = (isns(i) > idac(dac) + cmp_offset) ? 1'b1 : 1'b0;
   endtask
 
-  // wake at the end of the start-up delay as it stands for the present strap
-  task automatic wake();
-    realtime left;
-    if (!loaded || ena !== 1'b1 || !(r_strap > 0.0)) return;
-    left = t_rise + startup_ns(r_strap) - $realtime;
-    if (left > 0)
-      fork
-        begin
-          #(left);
-          decide();
-        end
-      join_none
-  endtask
+  // while RES rises after ena, decide again every STEP_NS
+  always begin
+    wait (loaded && ena === 1'b1);
+    #0;  // the rise of ena has set t_rise
+    while (ena === 1'b1 && $realtime - t_rise <= startup_ns(r_strap)) begin
+      #(STEP_NS);
+      decide();
+    end
+    wait (ena !== 1'b1);
+  end
 
   initial begin
     cmpl = 1'b0;
     t_rise = 0;
     read_params();
     loaded = 1;
-    wake();
     decide();
   end
 
@@ -225,7 +274,6 @@ module strap_model (
   always @(ena or r_strap) begin
     if (ena === 1'b1 && ena_was !== 1'b1) t_rise = $realtime;
     ena_was = ena;
-    wake();
     decide();
   end
 

@@ -1,4 +1,4 @@
-model block startup: ENA rise to RES ready, 30.1 kOhm and 1.21 MOhm with 100 pF, whole analog
+model block startup: the rise of RES from ENA to ready, 30.1 kOhm and 1.21 MOhm with 100 pF, whole analog
 .param vref=1.4 cload=100p
 .csparam vddl_c = {vddl}
 
@@ -24,7 +24,8 @@ cload res 0 {cload}
 .save v(res) v(ena)
 
 .control
-* ready: the last time RES is 3 mV from its value at the end (130 us), from ENA at VDDL / 2
+* the rise of RES from ENA at VDDL / 2: the first times it reaches 10, 50, 90 and 99 % of its
+* value at the end (130 us), and ready, the last time it is 3 mV from that value
 let k = 0
 foreach r 30100 1210000
   let k = k + 1
@@ -33,10 +34,16 @@ foreach r 30100 1210000
   let half = vddl_c / 2
   meas tran t_ena when v(ena) = half rise=1
   meas tran v_end find v(res) at=130u
+  echo "startup{$&k}_ohm = $r"
+  foreach pct 10 50 90 99
+    let level = v_end * $pct / 100
+    meas tran t_level when v(res) = $&level rise=1
+    let level_us = (t_level - t_ena) * 1e6
+    echo "startup{$&k}_f{$pct}_us = $&level_us"
+  end
   let dev = abs(v(res) - v_end)
   meas tran t_last when dev = 0.003 fall=last
   let ready_us = (t_last - t_ena) * 1e6
-  echo "startup{$&k}_ohm = $r"
   echo "startup{$&k}_us = $&ready_us"
   setplot const
 end

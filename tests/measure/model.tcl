@@ -13,7 +13,11 @@ set cases [file join $root tests cases]
 #   code 14 (bits 1 2 3): weight 0.22375,  trip 3.980 uA, 354271 ohm
 #   code 152 (bits 3 4 7): weight 2.38,    trip 38.48 uA
 # a factor of 2 in the sense ratio, or the offset's sign swapped (1.350 uA at code 7), or the
-# regulator error's sign swapped (1.39 V, 646512 ohm) falls outside these tolerances
+# regulator error's sign swapped (1.39 V, 646512 ohm) falls outside these tolerances.
+# Start-up, V(RES) half way at 20 us (30.1 kOhm) and 30 us (1.21 MOhm), settled at 40 and 60 us:
+# with the DAC at 0, cmpl rises once I(RES) passes 20 nA x 20 = 0.4 uA, at 0.342 us (30.1 kOhm),
+# 1.423 us (107 kOhm, the half-way time 23.43 us between the ends in log strap) and 20.596 us
+# (1.21 MOhm), each to the model's 10 ns decision step
 puts "  running the model on hand-made parameters"
 set folder [file join $work model_known]
 set failed_run [catch {model::model_trips [file join $cases model_params_known.txt] $folder} trips]
@@ -24,7 +28,7 @@ if {!$failed_run} {
     foreach {name want tolerance} {
         trip1_ua 2.150 0.001 trip2_ua 3.980 0.002 trip7_ua 38.48 0.02
         trip1_ohm 655814 100 trip2_ohm 354271 60
-        ready1_us 40.000 0.002 ready2_us 46.868 0.002 ready3_us 60.000 0.002
+        ready1_us 0.342 0.012 ready2_us 1.423 0.012 ready3_us 20.596 0.012
     } {
         set got [expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}]
         result "model, $name = $want" [expr {[string is double -strict $got] && abs($got - $want) <= $tolerance}] \
@@ -34,6 +38,7 @@ if {!$failed_run} {
 
 # a parameter missing or a line that does not parse stops the model
 foreach {file label} {model_params_no_idref.txt "IDREF missing" model_params_garbled.txt "a garbled bit weight"
+        model_params_no_ready.txt "no ready point of the start-up"
         no_such_params.txt "no parameter file"} {
     set failed_run [catch {model::model_trips [file join $cases $file] [file join $work model_refused]} message]
     result "model, $label fails" [expr {$failed_run && [string match "*trips_tb failed*" $message]}] "($message)"
@@ -77,8 +82,10 @@ if {[catch {blocks::collect $dir} path]} {
         {^cmp_offset_na 0.5$} "offset of the first code, 0.5 nA"
         {^idref_na 1001.5$} "IDREF 1001.5 nA"
         {^bit_weight 7 2.014$} "bit 7 weight 2.014"
-        {^startup_us 30100 63.5$} "start-up 63.5 us at 30.1 kOhm"
-        {^startup_us 1.21e\+06 38.5$} "start-up 38.5 us at 1.21 MOhm"
+        {^startup_rise 30100 1 63.5$} "ready 63.5 us at 30.1 kOhm"
+        {^startup_rise 1.21e\+06 1 38.5$} "ready 38.5 us at 1.21 MOhm"
+        {^startup_rise 30100 0.5 12.5$} "half way 12.5 us at 30.1 kOhm"
+        {^startup_rise 1.21e\+06 0.9 17.4$} "90 % 17.4 us at 1.21 MOhm"
         {^reg_error 46.5 0.84$} "reg error 0.84 mV at 46.5 uA"
         {^sense_ratio 48 0.06247$} "sense ratio 0.06247 at 48 uA"
     } {
@@ -93,6 +100,7 @@ foreach {map label expect} {
     {"cmp4_offset_na = 1.8" "cmp4_offset_na = -nan"} "a garbled offset at code 41" "garbled cmp4_offset_na"
     {"sense7_ua = 10" "sense7_ua = 1O"} "a garbled pin current" "garbled sense7_ua"
     {"startup2_us = 38.5" "Error: measure t_last failed"} "a failed start-up measure" "startup run failed"
+    {"startup1_f90_us = 21.0\n" ""} "a start-up point missing" "printed no startup1_f90_us"
 } {
     fake_blocks $dir $map
     set failed_run [catch {blocks::collect $dir} message]

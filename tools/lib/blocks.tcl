@@ -182,12 +182,16 @@ proc blocks::collect {dir} {
     }
     lappend params [format "cmp_offset_na %.6g" $offset(1)]
 
-    # start-up delay at both strap ends
+    # the rise of RES at both strap ends: 10, 50, 90, 99 % and ready (fraction 1)
     lassign [dict get $got startup] figures folder
     for {set k 1} {$k <= [dict get $counts startup]} {incr k} {
         set ohm [blocks::figure $figures startup startup${k}_ohm $folder]
+        foreach pct {10 50 90 99} {
+            set us [blocks::figure $figures startup startup${k}_f${pct}_us $folder]
+            lappend params [format "startup_rise %.6g %g %.6g" $ohm [expr {$pct / 100.0}] $us]
+        }
         set us [blocks::figure $figures startup startup${k}_us $folder]
-        lappend params [format "startup_us %.6g %.6g" $ohm $us]
+        lappend params [format "startup_rise %.6g 1 %.6g" $ohm $us]
     }
 
     set path [file join $dir model_params.txt]

@@ -68,61 +68,13 @@ itself: the replica's channel centre on the pass centroid within 5 nm, and every
 
 ## Results
 
-The table below is still the one of the previous landing: every figure in it is from the
-**schematic** (the leaf cells netlisted from cells/, with the kit's cparasitic wire loads), before
-the core was drawn, before the enable kick was mended and before the soft start moved to rppd with
-WAIT = 52. The design as it now stands is signed off on the extracted sense core (the other blocks
-schematic) by `bash .ci/run`, whose `signoff run signoff/mitre_strap.toml` prints every row and
-writes build/signoff/mitre_strap/spec/table.md; those figures are not copied here yet. Rows added
-since: startup_rails, loop_pm_range (project rows) and core_ratio_error (signoff/sense_core.toml,
-which signs off with SIGNOFF PASS: DRC, LVS, extraction, core_ratio_error at most 0.036 % at the
-three corners, and the layout fault caught), and logic_bench and logic_reset, whose figures come
-from one `signoff sim` of the logic bench at tt (the model, fed by the block runs on the extracted
-core). The tt column is the worst over the row's conditions
-at the typical corner; the next column is the worst over tt, ss_cold and ff_hot.
+<!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->
+(not written yet)
+<!-- end of results -->
 
-| row | limit | tt | worst of three corners | status |
-|---|---|---|---|---|
-| res_error, \|V(RES) - VREF\| | at most 14 mV | 0.996 mV | 2.11 mV, ff_hot | met |
-| res_offset_sigma, 30 samples | at most 4.667 mV | 2.34 mV | 2.35 mV, ff_hot | met |
-| res_window_mv (goal) | at most 14 mV | | 9.17 mV | met |
-| sense_error | at most 1.5 % | 0.113 % | 0.332 %, ff_hot | met |
-| loop_pm | at least 40 deg | 63.9 deg | 58.7 deg, ff_hot, 100 pF, 1.21 MOhm | met |
-| sense_loop_pm | at least 40 deg | 74.1 deg | 72.9 deg, ff_hot, 1 pF, 1.21 MOhm | met |
-| startup_peak | at most 14 mV | 2.82 mV | 7.00 mV, ff_hot, 100 pF, 1.21 MOhm | met |
-| startup_settle | at most 100 us | 56.4 us | 65.4 us, ss_cold, 1 pF, 30.1 kOhm | met |
-| convert_tt: right code with DONE | 1 | 96 of 96 runs | (tt only) | met |
-| convert: right code with DONE | 1 | 48 of 48 | 144 of 144 | met |
-| convert_time, EN to DONE | at most 100 us | 63.3 to 93.3 us | 93.3 us at every corner | met |
-| convert_time_stretch (stretch) | at most 50 us | 93.3 us | 93.3 us | missed, listed |
-| supply_current, VDD less I(RES) | at most 40 uA | 16.6 uA | (tt only) | met |
-| trip1 | 1.1921 to 2.4743 uA | 1.7586 uA | 1.7586 to 1.7619 uA | met |
-| trip2 | 2.6274 to 4.5130 uA | 3.5156 uA | 3.5134 to 3.5160 uA | met |
-| trip3 | 4.7921 to 7.8070 uA | 6.0226 uA | 6.0177 to 6.0226 uA | met |
-| trip4 | 8.2898 to 12.6955 uA | 10.280 uA | 10.273 to 10.280 uA | met |
-| trip5 | 13.4806 to 19.4615 uA | 16.289 uA | 16.278 to 16.294 uA | met |
-| trip6 | 20.6651 to 29.9871 uA | 25.050 uA | 25.035 to 25.061 uA | met |
-| trip7 | 31.8416 to 45.1301 uA | 38.065 uA | 38.044 to 38.080 uA | met |
-| trip1_sigma .. trip7_sigma, 30 samples | 0.1282 .. 1.3288 uA | 0.0400, 0.0680, 0.100, 0.166, 0.218, 0.298, 0.407 uA | (tt only) | met |
-| margin1_sigma .. margin7_sigma (goals) | at least 5 | | 14.2, 13.0, 12.2, 12.0, 12.8, 14.7, 15.2 | met |
-| trip_dynamic (project row, second review case 1) | 1 | 1 | 1 at every corner | met |
-| trip_dynamic_mismatch, 30 samples | 1 | 30 of 30 | (tt only) | met |
-| model_agree, logic_bench, logic_reset | | | | not built, listed |
-| flow_setup_slack, flow_hold_slack, flow_violations (strap_ctrl routed by the stock flow, 5 % derate; flow bench, 2026-12-23) | at least 0 ns, at least 0 ns, 0 | 598.67 ns setup at slow, 0.11 ns hold at fast, 0 violations (the deck's chip-level density rules apart, listed as flow_density) | (no corners: the flow's own slow and fast Liberty) | met |
-| model_agree | | | | not built, listed |
-| logic_bench, failed checks of the logic bench (model) | at most 0 | 77 | (tt only) | missed, listed |
-| logic_reset, unknown outputs after reset (model) | at most 0 | 0 | (tt only) | met |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | not built, listed |
-
-Printed beside the rows, from the same run:
-
-| figure | plan | tt | other corners |
-|---|---|---|---|
-| ready_us (startup: RES within 3 mV and I(RES) within 2 % of V(RES)/R) | 45 us | 49.5 to 70.6 us | 61.0 to 79.5 us ss_cold, 44.7 to 64.9 us ff_hot; missed, listed as ready_budget |
-| slowest decision after a DAC step (tdyn, decide_us) | read at 2.95 us | 1.12 us, 1.25 us over 30 samples | 1.01 us ss_cold, 1.15 us ff_hot |
-| VREF pin current while disabled (reg, vref_off_na) | gate load only | 0.0029 nA | 0.025 nA, ff_hot |
-| VDD current 30 to 50 us after DONE, EN high (idd, off_vdd_ua) | below 0.5 uA | 0.043 uA | (tt only) |
-| VDDL current after DONE (idd, off_vddl_ua) | below 0.1 uA | 0.0003 uA | (tt only) |
+The datasheet, doc/datasheet.md, has the same rows with their runs, the timing, the supply
+currents, the area and the curves; `make datasheet` writes both from the last sign-off run
+(build/signoff) and the records of make crossings and make mismatch.
 
 Run time (DR5): one conversion at tt, `make convert` (107 kOhm, 100 pF), took 34.8 s of CPU on this
 machine (8 cores, AMD EPYC) in the previous landing, and 17.1 s on the schematic after the soft

@@ -219,4 +219,8 @@ reads 0 in the model (41 failures). On transistors the same strap reads right (c
 threshold 1 long before RES is within 3 mV. The other 36 (107, 174 and 549 kOhm)
 come from the model scheduling the end of its start-up delay rounded to 1 ps: where that lands
 before the delay, CMPL stays low until the DAC moves, which it does not in the wait. Both lie in
-the model, and the row is listed in signoff/pending until the model is mended.
+the model. Fix: the model no longer holds CMPL low for a delay; V(RES) rises after ENA through the
+start-up block run's own points (the first times RES reaches 10, 50, 90 and 99 % of its final
+value, and ready, each at both strap ends, interpolated in log strap), and the model decides
+every 10 ns while RES rises, so a strap whose current passes the threshold early reads as the
+transistors read it; the 1 ps rounding has nothing left to round.
