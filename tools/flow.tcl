@@ -124,7 +124,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     # the tools and the stock flow
-    foreach tool {make yosys openroad klayout} {
+    foreach tool {make stdbuf yosys openroad klayout} {
         if {[auto_execok $tool] eq ""} {
             puts stderr "flow: $tool is not installed"
             exit 1
@@ -155,7 +155,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set ::env(NUM_CORES) 2
     set log [file join $work flow.log]
     set start [clock seconds]
-    set failed [catch {exec make -f $makefile FLOW_HOME=$::env(FLOW_HOME) WORK_HOME=$work \
+    # stdbuf: every tool of the flow, yosys-abc among them, writes its output a line at a time;
+    # yosys drives ABC through pipes and waits for its prompt, and once (CI, 2026-12-23) both sat
+    # at 0 % CPU in the first ABC pass for 15 min, as in the stock flow's known problem report
+    # "yosys-abc deadlocks on Ubuntu 24.04 (glibc 2.39) when invoked via pipe"
+    set failed [catch {exec stdbuf -oL -eL make -f $makefile FLOW_HOME=$::env(FLOW_HOME) WORK_HOME=$work \
         DESIGN_CONFIG=[file join $root flow config.mk] finish drc >& $log}]
     puts "flow: [expr {[clock seconds] - $start}] s, log $log"
     if {$failed} {
