@@ -224,3 +224,14 @@ start-up block run's own points (the first times RES reaches 10, 50, 90 and 99 %
 value, and ready, each at both strap ends, interpolated in log strap), and the model decides
 every 10 ns while RES rises, so a strap whose current passes the threshold early reads as the
 transistors read it; the 1 ps rounding has nothing left to round.
+
+## flow: yosys and ABC hung on their pipes
+In the clean-clone CI run of 2026-12-23 the flow bench sat for 15 min in the stock flow's first
+ABC pass of synthesis: yosys blocked reading ABC's pipe, yosys-abc blocked in select on its
+input, both at 0 % CPU, as in the stock flow's problem report "yosys-abc deadlocks on Ubuntu
+24.04 (glibc 2.39) when invoked via pipe". Four runs before it had passed. Ending yosys-abc gave
+"ABC failed with status F", and the three flow rows had no value. Fix: tools/flow.tcl runs the
+flow under stdbuf -oL -eL, so every tool of it, yosys-abc too, writes a line at a time and its
+prompt reaches yosys; the flow then passed (tools/flow.tcl, 188 s, setup 598.67 ns, hold
+0.11 ns, 0 violations). Whether that is the whole cause is not shown: the hang came once in
+five runs, and one run after the fix proves little.
