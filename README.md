@@ -69,23 +69,69 @@ itself: the replica's channel centre on the pass centroid within 5 nm, and every
 ## Results
 
 <!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->
-(not written yet)
+
+From `signoff run` of 2026-12-23 19:26 UTC (signoff/mitre_strap.toml FAIL, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
+
+| row | limit | worst | unit | where | status | view |
+|---|---|---|---|---|---|---|
+| res_error | at most 14 | 2.1099 | mV | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| res_offset_sigma | at most 4.667 | 2.3514 | mV | ff_hot, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| sense_error | at most 1.5 | 0.31913 | % | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| loop_pm | at least 40 | 58.596 | deg | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| sense_loop_pm | at least 40 | 71.857 | deg | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_peak | at most 14 | 7.0831 | mV | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_settle | at most 100 | 54.376 | us | ss_cold cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
+| convert_tt | at least 1 | 1 |  | tt cload=1p rstrap=29799 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| convert | at least 1 | 1 |  | tt cload=100p rstrap=29799 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| convert_time | at most 100 | 89.303 | us | tt cload=100p rstrap=29799 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| convert_time_stretch | at most 50 | 89.303 | us | tt cload=100p rstrap=29799 vref=1.386 | missed (stretch) | transistors: sense core extracted, other blocks schematic |
+| supply_current | at most 40 | 17.184 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
+| trip1 | at least 1.1921, at most 2.4743 | 1.7587 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
+| trip2 | at least 2.6274, at most 4.513 | 3.5136 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
+| trip3 | at least 4.7921, at most 7.807 | 6.0178 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
+| trip4 | at least 8.2898, at most 12.6955 | 10.273 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
+| trip5 | at least 13.4806, at most 19.4615 | 16.278 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
+| trip6 | at least 20.6651, at most 29.9871 | 25.035 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
+| trip7 | at least 31.8416, at most 45.1301 | 38.044 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
+| trip1_sigma | at most 0.1282 | 0.0525 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip2_sigma | at most 0.1886 | 0.081978 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip3_sigma | at most 0.3015 | 0.11571 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip4_sigma | at most 0.4406 | 0.19243 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip5_sigma | at most 0.5981 | 0.26601 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip6_sigma | at most 0.9322 | 0.37904 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip7_sigma | at most 1.3288 | 0.47887 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| model_agree | at most 3 | 0.6374 | % | ff_hot | met | model against transistors (sense core extracted) |
+| logic_bench | at most 0 | 0 |  | tt | met | behavioural: RTL and model in Icarus |
+| logic_reset | at most 0 | 0 |  | tt | met | behavioural: RTL and model in Icarus |
+| flow_setup_slack | at least 0 |  | ns |  | not measured | routed: OpenROAD, slow and fast Liberty |
+| flow_hold_slack | at least 0 |  | ns |  | not measured | routed: OpenROAD, slow and fast Liberty |
+| flow_violations | at most 0 |  |  |  | not measured | routed: OpenROAD, slow and fast Liberty |
+| loop_pm_range | at least 40 | 46.704 | deg | ss_cold cload=4p rstrap=174000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_rails | at most 200 | 36.199 | mV | ss_cold cload=100p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
+| trip_dynamic | at least 1 | 1 |  | tt | met | transistors: sense core extracted, other blocks schematic |
+| trip_dynamic_mismatch | at least 1 | 1 |  | tt sample 1 | met | transistors: sense core extracted, other blocks schematic |
+| model_trip1 | at least 1.1921, at most 2.4743 | 1.7509 | uA | ff_hot | met | model against transistors (sense core extracted) |
+| model_trip2 | at least 2.6274, at most 4.513 | 3.4977 | uA | ff_hot | met | model against transistors (sense core extracted) |
+| model_trip3 | at least 4.7921, at most 7.807 | 5.9979 | uA | ff_hot | met | model against transistors (sense core extracted) |
+| model_trip4 | at least 8.2898, at most 12.6955 | 10.249 | uA | ff_hot | met | model against transistors (sense core extracted) |
+| model_trip5 | at least 13.4806, at most 19.4615 | 16.257 | uA | ff_hot | met | model against transistors (sense core extracted) |
+| model_trip6 | at least 20.6651, at most 29.9871 | 25.009 | uA | ss_cold | met | model against transistors (sense core extracted) |
+| model_trip7 | at least 31.8416, at most 45.1301 | 38.008 | uA | ss_cold | met | model against transistors (sense core extracted) |
+| core_ratio_error | at most 1.5 | 0.021378 | % | ss_cold vref=1.414 | met | transistors: sense core extracted |
+
 <!-- end of results -->
 
 The datasheet, doc/datasheet.md, has the same rows with their runs, the timing, the supply
 currents, the area and the curves; `make datasheet` writes both from the last sign-off run
 (build/signoff) and the records of make crossings and make mismatch.
 
-Run time (DR5): one conversion at tt, `make convert` (107 kOhm, 100 pF), took 34.8 s of CPU on this
-machine (8 cores, AMD EPYC) in the previous landing, and 17.1 s on the schematic after the soft
-start moved to rppd at the default chgtol; the drawn core now needs chgtol = 1e-16 (listed as
-chgtol_extracted), and a conversion at that tolerance took about 32 s of wall time with two runs
-sharing the machine (conv at ff_hot, 29.8 kOhm). In the clean-clone run of this design on 2026-12-23 (with an empty HOME), `bash .ci/run` took
-28.1 min of wall time with both configurations: 1618 s for signoff/mitre_strap.toml (SIGNOFF OPEN,
-every failure listed) and 9 s for signoff/sense_core.toml (SIGNOFF PASS). The previous landing's
-record, for comparison: The whole
-`bash .ci/run` took 1775 s (29.6 min) of wall time in a clean clone with an empty HOME, of which
-`signoff run` took 1762 s; its conv rows ask for 192 conversions (96 at tt, 48 at each other corner).
+Run time and the last CI run: in the clean-clone run of 2026-12-23 (commit 8d341a7, empty HOME),
+`make test` passed (293 passed, 0 failed) and `bash .ci/run` took about 44 min: 2587 s for
+signoff/mitre_strap.toml and 11 s for signoff/sense_core.toml (SIGNOFF PASS). mitre_strap ended
+SIGNOFF FAIL: every row was met (model_agree, logic_bench, logic_reset and the model's trips among
+them) and every planted fault caught, except the three flow rows, which had no value: the stock
+flow's yosys and yosys-abc hung on their pipes in synthesis while the conv runs loaded every core
+(listed as flow_abc_hang; the flow passes run alone, 188 s). About 8 min of that time is the hang.
 
 ## Set-up
 
