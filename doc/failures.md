@@ -233,5 +233,5 @@ input, both at 0 % CPU, as in the stock flow's problem report "yosys-abc deadloc
 "ABC failed with status F", and the three flow rows had no value. Fix: tools/flow.tcl runs the
 flow under stdbuf -oL -eL, so every tool of it, yosys-abc too, writes a line at a time and its
 prompt reaches yosys; the flow then passed (tools/flow.tcl, 188 s, setup 598.67 ns, hold
-0.11 ns, 0 violations). Whether that is the whole cause is not shown: the hang came once in
-five runs, and one run after the fix proves little.
+0.11 ns, 0 violations) run alone. It is not the cure: the next clean-clone CI run hung the same
+way under stdbuf while conv loaded every core. Still open (signoff/pending, flow_abc_hang).
