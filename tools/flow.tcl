@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # flow: strap_ctrl through the stock OpenROAD flow, with its slack and violations
 #
-#   tclsh tools/flow.tcl [FOLDER]    (default build/flow; nothing is written outside it)
+#   tclsh tools/flow.tcl [FOLDER]    (default build/flow; outside it only yosys's temporary
+#                                     folders and Liberty cache, under TMPDIR)
 #
 # Prints, read from the flow's own reports:
 #   setup_slack_ns  worst setup slack at the slow corner, 6_finish.rpt
@@ -14,15 +15,14 @@
 # window) are printed apart and not counted: they are met by the chip's fill, not by a
 # 0.02 mm2 block; every other rule counts.
 
-# Read a whole file; a missing one is an error that names it.
+source [file join [file dirname [info script]] lib files.tcl]
+
+# Read a whole report; a missing one is an error that names it.
 proc flow_read {path} {
     if {![file isfile $path]} {
         error "missing report $path"
     }
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
-    return $text
+    return [read_text $path]
 }
 
 # Every timing path in an OpenSTA report, as a list of {type corner slack}: type is max
@@ -137,15 +137,22 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     # a fresh folder, so that no report of an earlier run is read
-    foreach part {logs objects reports results home tmp flow.log} {
+    foreach part {logs objects reports results home flow.log} {
         file delete -force [file join $work $part]
     }
-    file mkdir $work [file join $work home] [file join $work tmp]
+    file mkdir $work [file join $work home]
     cd $work
 
-    # the tools' caches, histories and temporary files stay in the folder too
+    # the tools' caches and histories stay in the folder too, the temporary files do not: yosys
+    # drives yosys-abc through pipes, from a folder under TMPDIR, and with TMPDIR in this deep
+    # run folder both sat idle in the first ABC pass in the two clean-clone CI runs of 2026-12-23;
+    # signoff's runner gives its own tools TMPDIR=/tmp for a hang of ABC on a long TMPDIR, so the
+    # TMPDIR the bench is given is kept (/tmp when none is); yosys removes its run folders there,
+    # and keeps its Liberty cache (yosys-liberty-scl-cache-*) there for the next run
     set ::env(HOME) [file join $work home]
-    set ::env(TMPDIR) [file join $work tmp]
+    if {![info exists ::env(TMPDIR)] || $::env(TMPDIR) eq ""} {
+        set ::env(TMPDIR) /tmp
+    }
     foreach {name part} {XDG_CACHE_HOME .cache XDG_STATE_HOME .local/state XDG_CONFIG_HOME .config
             XDG_DATA_HOME .local/share MPLCONFIGDIR .config/matplotlib} {
         set ::env($name) [file join $work home $part]
@@ -155,10 +162,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set ::env(NUM_CORES) 2
     set log [file join $work flow.log]
     set start [clock seconds]
-    # stdbuf: every tool of the flow, yosys-abc among them, writes its output a line at a time;
-    # yosys drives ABC through pipes and waits for its prompt, and once (CI, 2026-12-23) both sat
-    # at 0 % CPU in the first ABC pass for 15 min, as in the stock flow's known problem report
-    # "yosys-abc deadlocks on Ubuntu 24.04 (glibc 2.39) when invoked via pipe"
+    # stdbuf: every tool of the flow, yosys-abc among them, writes its output a line at a time
     set failed [catch {exec stdbuf -oL -eL make -f $makefile FLOW_HOME=$::env(FLOW_HOME) WORK_HOME=$work \
         DESIGN_CONFIG=[file join $root flow config.mk] finish drc >& $log}]
     puts "flow: [expr {[clock seconds] - $start}] s, log $log"

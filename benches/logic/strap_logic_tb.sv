@@ -3,30 +3,17 @@
 
 module strap_logic_tb;
 
-  localparam real PERIOD_NS = 1000.0;
+  // EN low from power-up
+  localparam bit EN_AT_START = 1'b0;
   localparam real DONE_LIMIT_NS = 100000.0;
   localparam real WATCH_NS = 150000.0;
   localparam int HOLD_CLOCKS = 30;
 
-  logic       clk = 1'b0;
-  logic       clk_run = 1'b1;
-  logic       en = 1'b0;
-  logic       cmpl;
-  logic       ena, done;
-  logic [7:0] dac;
-  logic [2:0] code;
-  real        r_strap = 107000.0;
-  real        vref = 1.4;
+`include "strap_harness.svh"
 
   int checks = 0;
   int failures = 0;
   int cases = 0;
-
-  strap_ctrl dut (.clk(clk), .en(en), .cmpl(cmpl), .ena(ena), .done(done), .dac(dac), .code(code));
-  strap_model model (.ena(ena), .dac(dac), .r_strap(r_strap), .vref(vref), .cmpl(cmpl));
-
-  // 1 MHz clock that can be stopped
-  always #(PERIOD_NS / 2.0) if (clk_run) clk = ~clk;
 
   // nominal straps, code 7 first
   real straps[8] = '{30100.0, 45300.0, 69800.0, 107000.0, 174000.0, 301000.0, 549000.0, 1210000.0};
@@ -156,6 +143,29 @@ module strap_logic_tb;
     finish(what, want, t_en);
   endtask
 
+  // EN falls mid-conversion, clocks after its rise on strap r_first (at where); the
+  // conversion that follows, on strap r_then, must give want.
+  task automatic interrupt(input string where, input real r_first, input int clocks,
+                           input real r_then, input logic [2:0] want);
+    realtime t_start;
+    cases++;
+    r_strap = r_first;
+    vref = 1.4;
+    @(negedge clk);
+    #200 en = 1'b1;
+    repeat (clocks) @(posedge clk);
+    #1 check({"EN high in ", where}, ena === 1'b1 && done === 1'b0 && dac !== 8'd0,
+             "ena 1 done 0 with a threshold applied", outputs());
+    #300 en = 1'b0;
+    #1 check_cleared({"EN low in ", where, " clears"});
+    r_strap = r_then;
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    #200 en = 1'b1;
+    t_start = $realtime;
+    finish({"conversion after EN fell in ", where}, want, t_start);
+  endtask
+
   initial begin
     realtime t_start;
 
@@ -174,35 +184,11 @@ module strap_logic_tb;
       end
     end
 
-    // EN falls while the analog settles, then a whole conversion
-    cases++;
-    r_strap = 45300.0;
-    vref = 1.4;
-    @(negedge clk);
-    #200 en = 1'b1;
-    repeat (20) @(posedge clk);
-    #400 en = 1'b0;
-    #1 check_cleared("EN low during the wait clears");
-    repeat (2) @(posedge clk);
-    #200 en = 1'b1;
-    t_start = $realtime;
-    finish("conversion after EN fell during the wait", 3'd6, t_start);
+    // EN falls while the analog settles, then a whole conversion on the same strap
+    interrupt("the wait", 45300.0, 20, 45300.0, 3'd6);
 
     // EN falls between two thresholds, the strap changes, then a whole conversion
-    cases++;
-    r_strap = 30100.0;
-    @(negedge clk);
-    #200 en = 1'b1;
-    repeat (67) @(posedge clk);
-    #1 check("EN high past threshold 2", ena === 1'b1 && done === 1'b0 && dac !== 8'd0,
-             "ena 1 done 0 with a threshold applied", outputs());
-    #300 en = 1'b0;
-    #1 check_cleared("EN low between thresholds clears");
-    r_strap = 301000.0;
-    @(negedge clk);
-    #200 en = 1'b1;
-    t_start = $realtime;
-    finish("conversion after EN fell between thresholds", 3'd2, t_start);
+    interrupt("threshold 2", 30100.0, 67, 301000.0, 3'd2);
 
     // CLK stops mid-conversion, then EN falls: the analog goes off without an edge
     cases++;

@@ -3,28 +3,15 @@
 
 module strap_reset_tb;
 
-  localparam real PERIOD_NS = 1000.0;
-
   // EN high from power-up: every flop starts unknown
-  logic       clk = 1'b0;
-  logic       clk_run = 1'b1;
-  logic       en = 1'b1;
-  logic       cmpl;
-  logic       ena, done;
-  logic [7:0] dac;
-  logic [2:0] code;
-  real        r_strap = 107000.0;
-  real        vref = 1.4;
+  localparam bit EN_AT_START = 1'b1;
+
+`include "strap_harness.svh"
 
   int  checks = 0;
   int  x_outputs = 0;
   bit  armed = 1'b0;
   string phase = "power-up";
-
-  strap_ctrl dut (.clk(clk), .en(en), .cmpl(cmpl), .ena(ena), .done(done), .dac(dac), .code(code));
-  strap_model model (.ena(ena), .dac(dac), .r_strap(r_strap), .vref(vref), .cmpl(cmpl));
-
-  always #(PERIOD_NS / 2.0) if (clk_run) clk = ~clk;
 
   // Count every output that holds an X or a Z bit.
   task automatic sample(input string where);

@@ -21,17 +21,17 @@ proc parse_fails {label text exit figure mark pattern} {
 
 # summaries with known counts, and logs that must fail
 puts "  parser"
-set counts [logic::read_text [file join $cases logic_counts.log]]
-set reset [logic::read_text [file join $cases logic_reset_counts.log]]
+set counts [read_text [file join $cases logic_counts.log]]
+set reset [read_text [file join $cases logic_reset_counts.log]]
 set got [parsed $counts 0 failures FAIL]
 result "three failures read as 3" [expr {$got eq "3"}] "(got '$got')"
 set got [parsed $reset 0 x_outputs XOUT]
 result "four unknown outputs read as 4" [expr {$got eq "4"}] "(got '$got')"
 parse_fails "a clean log with exit 1" $counts 1 failures FAIL "*exited with 1*"
-parse_fails "a log with no summary" [logic::read_text [file join $cases logic_no_summary.log]] 0 failures FAIL "no summary*"
-parse_fails "a garbled count" [logic::read_text [file join $cases logic_garbled.log]] 0 failures FAIL "garbled*"
-parse_fails "a crash" [logic::read_text [file join $cases logic_crash.log]] 1 failures FAIL "*stopped: FATAL*"
-parse_fails "a fatal line with exit 0" [logic::read_text [file join $cases logic_crash.log]] 0 failures FAIL "*stopped: FATAL*"
+parse_fails "a log with no summary" [read_text [file join $cases logic_no_summary.log]] 0 failures FAIL "no summary*"
+parse_fails "a garbled count" [read_text [file join $cases logic_garbled.log]] 0 failures FAIL "garbled*"
+parse_fails "a crash" [read_text [file join $cases logic_crash.log]] 1 failures FAIL "*stopped: FATAL*"
+parse_fails "a fatal line with exit 0" [read_text [file join $cases logic_crash.log]] 0 failures FAIL "*stopped: FATAL*"
 parse_fails "a count below its FAIL lines" [string map {"failures 3" "failures 2"} $counts] 0 failures FAIL "*log has 3 FAIL*"
 parse_fails "a count above its XOUT lines" [string map {"x_outputs 4" "x_outputs 8"} $reset] 0 x_outputs XOUT "*log has 4 XOUT*"
 parse_fails "a summary without its \$finish" [lindex [split $counts \$] 0] 0 failures FAIL "no \$finish*"
@@ -85,12 +85,12 @@ if {[catch {exec patch -d $copy -p1 -i [file join $root tests faults last_thresh
 # the DAC left out of the asynchronous clear: unknown from EN's fall after power-up until
 # the third edge after EN rises, at 9 samples
 set unreset [file join $work logic unreset_ctrl.sv]
-set text [logic::read_text $rtl]
+set text [read_text $rtl]
 set cleared "done  <= 1'b0;\n      dac   <= '0;\n"
 if {[string first $cleared $text] < 0} {
     result "DAC clear found in the sequencer" 0
 } else {
-    logic::write_text $unreset [string map [list $cleared "done  <= 1'b0;\n"] $text]
+    write_text $unreset [string map [list $cleared "done  <= 1'b0;\n"] $text]
     set counts [bench_counts unreset $typed $unreset $ideal]
     count_is "sequencer without the DAC clear" $counts x_outputs 9
 }
@@ -106,7 +106,7 @@ count_is "sequencer and model, typed parameters" $counts x_outputs 0
 set got [bench_counts no_params [file join $work logic no_such_params.txt] $rtl $model]
 result "a missing parameter file fails" [string match "error:*is missing*" $got] "(got $got)"
 set short [file join $work logic params_no_idref.txt]
-logic::write_text $short [regsub -all -line {^idref_na.*$} [logic::read_text $typed] ""]
+write_text $short [regsub -all -line {^idref_na.*$} [read_text $typed] ""]
 set got [bench_counts no_idref $short $rtl $model]
 result "a parameter file without idref_na fails" [string match "error:*stopped*" $got] "(got $got)"
 

@@ -149,27 +149,26 @@ set saved [array get ::env SIGNOFF_*]
 set ::env(SIGNOFF_HEADER) $header
 set ::env(SIGNOFF_NETLIST) $cells
 
-puts "  running the transistors' trips on the comparator fake"
-set failed_run [catch {model::transistor_trips [file join $work model_thresh] [file join $cases thresh_comparator.spice]} trips]
-result "transistor trips, fake comparator runs" [expr {!$failed_run}] "($trips)"
-if {!$failed_run} {
-    foreach code {7 14 24 41 65 100 152} got $trips {
-        set want [expr {0.275 * $code}]
-        result [format "transistor trips, code %d = %.3f uA" $code $want] [expr {abs($got - $want) <= 0.002 * $want}] "(got $got)"
+# Run the transistors' trips on the fake FILE (named label) and check each against per_code x
+# its threshold code, within 0.2 %.
+proc fake_trips {label file per_code} {
+    global work cases
+    puts "  running the transistors' trips on the $label"
+    set failed_run [catch {model::transistor_trips [file join $work model_thresh] [file join $cases $file]} trips]
+    result "transistor trips, $label runs" [expr {!$failed_run}] "($trips)"
+    if {!$failed_run} {
+        foreach code {7 14 24 41 65 100 152} got $trips {
+            set want [expr {$per_code * $code}]
+            result [format "transistor trips, %s, code %d = %.3f uA" $label $code $want] \
+                [expr {abs($got - $want) <= 0.002 * $want}] "(got $got)"
+        }
     }
 }
+fake_trips "comparator fake" thresh_comparator.spice 0.275
 
 # a comparator that trips at 0.6 x code x 0.25 uA (as a DAC bit drawn at half its units would
 # move a trip): 1.050 2.100 3.600 6.150 9.750 15.000 22.800 uA, found by the wide search
-puts "  running the transistors' trips on a comparator fake that trips low"
-set failed_run [catch {model::transistor_trips [file join $work model_thresh] [file join $cases model_thresh_low.spice]} trips]
-result "transistor trips, low fake comparator runs" [expr {!$failed_run}] "($trips)"
-if {!$failed_run} {
-    foreach code {7 14 24 41 65 100 152} got $trips {
-        set want [expr {0.15 * $code}]
-        result [format "transistor trips, low, code %d = %.3f uA" $code $want] [expr {abs($got - $want) <= 0.002 * $want}] "(got $got)"
-    }
-}
+fake_trips "comparator fake that trips low" model_thresh_low.spice 0.15
 set failed_run [catch {model::transistor_trips [file join $work model_thresh] [file join $cases thresh_stuck.spice]} message]
 result "transistor trips, no crossing at code 41 fails" $failed_run "($message)"
 set failed_run [catch {model::transistor_trips [file join $work model_thresh] [file join $cases no_such_netlist.spice]} message]

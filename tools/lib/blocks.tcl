@@ -7,6 +7,8 @@
 # DIR/model_params.txt for model/strap_model.sv; it stops with an error when a run fails or a
 # figure is missing or garbled. From the shell: tclsh tools/lib/blocks.tcl DIR.
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
@@ -87,16 +89,7 @@ proc blocks::simulate {deck folder} {
 
 # The text of a block's run: its log and its errors.
 proc blocks::log {folder} {
-    set text ""
-    foreach name {run.log run.err} {
-        set path [file join $folder $name]
-        if {[file exists $path]} {
-            set fd [open $path r]
-            append text [read $fd] \n
-            close $fd
-        }
-    }
-    return $text
+    return [run_text $folder]
 }
 
 # Figures printed as "name = value" in TEXT; a value that is no number is kept as it is.

@@ -1,5 +1,7 @@
 # logic bench runs
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval logic {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
@@ -8,21 +10,6 @@ namespace eval logic {
         strap_logic_tb failures FAIL
         strap_reset_tb x_outputs XOUT
     }
-}
-
-# Read a whole text file.
-proc logic::read_text {path} {
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
-# Write a whole text file.
-proc logic::write_text {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
 }
 
 # Read the count named figure from a bench's log and exit code. Fails unless the bench ran to
@@ -79,8 +66,8 @@ proc logic::compile {folder bench rtl model} {
     set image [file join $folder $bench.vvp]
     file delete -force $image
     set source [file join $root benches logic $bench.sv]
-    set code [catch {exec iverilog -g2012 -Wall -o $image $rtl $model $source 2>@1} message]
-    logic::write_text [file join $folder $bench.compile.log] $message
+    set code [catch {exec iverilog -g2012 -Wall -I [file join $root benches logic] -o $image $rtl $model $source 2>@1} message]
+    write_text [file join $folder $bench.compile.log] $message
     if {$code || ![file exists $image]} {
         error "$bench does not compile: $message"
     }
@@ -98,7 +85,7 @@ proc logic::simulate {folder image params} {
             set exit -1
         }
     }
-    set text [expr {[file exists $log] ? [logic::read_text $log] : ""}]
+    set text [expr {[file exists $log] ? [read_text $log] : ""}]
     if {$code && $text eq ""} {
         set text $message
     }

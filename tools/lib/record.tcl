@@ -1,5 +1,7 @@
 # record helpers
 
+source [file join [file dirname [info script]] files.tcl]
+
 # Return a TOML value as Tcl: a quoted string without its quotes, anything else trimmed.
 proc toml_value {raw} {
     set raw [string trim $raw]
@@ -48,17 +50,6 @@ proc toml_section {text section} {
         }
     }
     return $table
-}
-
-# Read a whole file; a missing file is an error that names it.
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
-    return $text
 }
 
 # Compare the rows of a configuration with the rows of its sources (the locked limits and the
@@ -368,14 +359,6 @@ proc pending_keys {path} {
         }
     }
     return $keys
-}
-
-# Write a file whole.
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
 }
 
 # run a command with its output into log; returns {exit seconds}, exit -1 when no code was given

@@ -1,5 +1,7 @@
 # bench runs for the known-answer tests
 
+source [file join $root tools lib files.tcl]
+
 # kit and environment for ngspice; the shell's PDK may name another kit
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
     set ::env(PDK_ROOT) /opt/pdk
@@ -97,15 +99,7 @@ proc bench_run {bench case args} {
             lappend errors $message
         }
     }
-    set log ""
-    foreach name {run.log run.err} {
-        set path [file join $folder $name]
-        if {[file exists $path]} {
-            set fd [open $path r]
-            append log [read $fd] \n
-            close $fd
-        }
-    }
+    set log [run_text $folder]
 
     # collect error lines and printed figures
     set figures [dict create]

@@ -234,4 +234,13 @@ input, both at 0 % CPU, as in the stock flow's problem report "yosys-abc deadloc
 flow under stdbuf -oL -eL, so every tool of it, yosys-abc too, writes a line at a time and its
 prompt reaches yosys; the flow then passed (tools/flow.tcl, 188 s, setup 598.67 ns, hold
 0.11 ns, 0 violations) run alone. It is not the cure: the next clean-clone CI run hung the same
-way under stdbuf while conv loaded every core. Still open (signoff/pending, flow_abc_hang).
+way under stdbuf while conv loaded every core.
+Likely cause (found later on 2026-12-23): tools/flow.tcl set TMPDIR to a folder of its
+own run folder, which in a clean clone is a deep path, and yosys writes ABC's script and files
+under TMPDIR; signoff's runner gives its own tools TMPDIR=/tmp for a hang of ABC on a long
+TMPDIR, and a public project's note on the same deadlock in yosys's abc pass names a
+sandbox TMPDIR as its trigger. Fix: tools/flow.tcl keeps the TMPDIR it is given (/tmp under
+signoff and .ci/run). The hang was not made again on demand: a sweep of TMPDIR lengths from 35
+to 280 characters, on a small design and on the stock flow's synthesis of strap_ctrl, with and
+without every core loaded, never hung, and stdbuf stays. What the fix is worth is read from the
+clean-clone CI runs that follow (README, run time).
