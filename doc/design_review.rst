@@ -5,8 +5,10 @@ The plan was reviewed once before design work, by reading and arithmetic only. E
 names the failing case, its severity, the fix now in the design and the run that covers it. A
 second review of the plan added cases R2-1 and R2-2, a review of the plan for the drawn core added
 DL1 to DL5, and a review of the first landing added R3-1 to R3-4. "Result at tt" is the figure of the run named,
-on the schematic, as printed by ``signoff sim signoff/mitre_strap.toml BENCH --corner tt`` and by
-the ``signoff run`` of ``bash .ci/run``, which give the same figures.
+as printed by ``signoff sim signoff/mitre_strap.toml BENCH --corner tt`` and by the ``signoff run``
+of ``bash .ci/run``, which give the same figures; since the sense core was drawn, those benches run
+its extracted netlist with every other block schematic, and a result made before that says it was
+on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +87,8 @@ the ``signoff run`` of ``bash .ci/run``, which give the same figures.
        from the phase-margin rule spans 11 to 84 pF.
      - medium
      - Cc 25 pF or less, Rz in rsil, the soft-start resistor in rhigh.
-     - stab rows; the area table of the datasheet (not written yet, listed in signoff/pending).
+     - stab rows; the datasheet's area gives the drawn sense core only (listed in signoff/pending
+       as area_table: the other blocks are not drawn).
    * - R2-1
      - The 5 sigma margin is measured at DC, but the decision reads CMPL 2 us after each DAC
        step: a part 4 sigma off near a bound drives CMP with 11 nA, and CMP's capacitance may
@@ -93,7 +96,8 @@ the ``signoff run`` of ``bash .ci/run``, which give the same figures.
      - high
      - The case held: 11 nA took 5.7 us. CMP is now clamped to the threshold of a replica
        inverter, the input mirrors are 4/20, and CMPL is read as sampled three clocks after the
-       DAC moved (STEP = 5; with WAIT = 56, EN to DONE at most 94 us). 11 nA now decides in 3.7 us.
+       DAC moved (STEP = 5; WAIT was 56 then, now 52: EN to DONE at most 89.3 us in conv). 11 nA
+       now decides in 3.7 us.
      - rows trip_dynamic and trip_dynamic_mismatch (bench tdyn: each threshold stepped from
        the previous code, pin current at the strap bounds either side, CMPL read at 2.95 us
        after the step, nominal and 30 mismatch samples); icmp's own bench prints the decision

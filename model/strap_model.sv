@@ -1,14 +1,19 @@
 // strap_model: real-number model of the strap conversion
 //
 // The analog of mitre-strap as its equations, from RES to CMPL:
-//   V(RES) = vref + reg_error(I)            regulator error at the pin current
-//   I(RES) = V(RES) / r_strap               the strap
+//   Vset   = vref + reg_error(Iset)         settled V(RES): regulator error at the pin current
+//   Iset   = Vset / r_strap                 settled pin current, the strap
+//   V(RES) = rise(t) * Vset                 start-up, t after the rise of ena
+//   I(RES) = V(RES) / r_strap + cload * dV(RES)/dt
+//                                           the strap and the load's charge, both through the
+//                                           pass device and so through its replica
 //   ISNS   = sense_ratio(I(RES)) * I(RES)   replica sense and divider
-//   IDAC   = IDREF * sum dac[b] bit_weight[b]
-//   cmpl   = ISNS > IDAC + cmp_offset
-// Start-up: after ena rises, V(RES) is rise(t, r_strap) times its settled value, rise going
-// piecewise-linearly through the start-up run's points (0 at the rise of ena, 1 once RES is
-// within 3 mV for good). While ena is low I(RES) is 0 and cmpl is 0 (icmp clamps CMP).
+//   IDAC   = IDREF * sum dac[b] bit_weight[b] + idac_leak       (ena high)
+//   cmpl   = ISNS > IDAC + cmp_offset(IDAC)
+// rise(t, r_strap) goes piecewise-linearly through the start-up run's points (0 at the rise of
+// ena, 1 once RES is within 3 mV for good), so dV(RES)/dt = Vset * (slope of rise's segment at
+// t), 0 once RES is ready; cload is the load that the start-up run charged. While ena is low
+// I(RES) is 0 and cmpl is 0 (icmp clamps CMP).
 //
 // Every parameter comes from the file named by +model_params=FILE, written by the block runs
 // (tools/lib/blocks.tcl), one item a line, '#' starts a comment:
@@ -16,10 +21,12 @@
 //   sense_ratio   <pin current uA> <ISNS / I(RES)>
 //   bit_weight    <b> <I(bit b) / IDREF>            b = 0..7
 //   idref_na      <IDREF nA>
-//   cmp_offset_na <ISNS-referred offset nA>
+//   idac_leak_na  <IDAC at code 0 nA>                the DAC's all-off leakage
+//   cmp_offset_na <IDAC nA> <ISNS-referred offset nA>  one line a threshold code
 //   startup_rise  <strap ohm> <fraction of settled V(RES)> <us after ENA rise>   fraction 1: ready
+//   startup_cload_pf <RES load pF>                   the load of the start-up run
 // Tables interpolate linearly in the log of their first column (the strap for startup_rise, one
-// table a fraction) and hold their end values outside.
+// table a fraction; IDAC for cmp_offset_na) and hold their end values outside.
 `timescale 1ns / 1ps
 
 module strap_model (
@@ -37,7 +44,8 @@ module strap_model (
   // tables, x ascending (log-interpolated) against y
   localparam int REG = 0;      // uA -> mV
   localparam int SENSE = 1;    // uA -> ISNS / I(RES)
-  localparam int RISE = 2;     // RISE + j: ohm -> us at which V(RES) reaches rise_frac[j]
+  localparam int OFFSET = 2;   // IDAC nA -> ISNS-referred comparator offset nA
+  localparam int RISE = 3;     // RISE + j: ohm -> us at which V(RES) reaches rise_frac[j]
   int     tab_n[RISE + MAXFRAC];
   real    tab_x[RISE + MAXFRAC][MAXROWS];
   real    tab_y[RISE + MAXFRAC][MAXROWS];
@@ -46,9 +54,11 @@ module strap_model (
   real    bit_weight[8];
   bit     have_bit[8];
   real    idref;        // A
-  real    cmp_offset;   // A
+  real    idac_leak;    // A
+  real    cload;        // F
   bit     have_idref;
-  bit     have_offset;
+  bit     have_leak;
+  bit     have_cload;
 
   // ---- parameter file ----
 
@@ -117,21 +127,29 @@ module strap_model (
           $fatal(1, "strap_model: %s line %0d does not parse: %s", file, lineno, line);
         bit_weight[b] = v;
         have_bit[b] = 1;
-      end else if (key == "idref_na" || key == "cmp_offset_na") begin
+      end else if (key == "idref_na" || key == "idac_leak_na" || key == "startup_cload_pf") begin
         n = $sscanf(body, "%s %f %s", key, v, extra);
         if (n != 2) $fatal(1, "strap_model: %s line %0d does not parse: %s", file, lineno, line);
         if (key == "idref_na") begin
+          if (have_idref) $fatal(1, "strap_model: %s line %0d gives idref_na again", file, lineno);
           idref = v * 1e-9;
           have_idref = 1;
+        end else if (key == "idac_leak_na") begin
+          if (have_leak) $fatal(1, "strap_model: %s line %0d gives idac_leak_na again", file, lineno);
+          idac_leak = v * 1e-9;
+          have_leak = 1;
         end else begin
-          cmp_offset = v * 1e-9;
-          have_offset = 1;
+          if (have_cload) $fatal(1, "strap_model: %s line %0d gives startup_cload_pf again", file, lineno);
+          if (v < 0.0) $fatal(1, "strap_model: %s line %0d: a negative load: %s", file, lineno, line);
+          cload = v * 1e-12;
+          have_cload = 1;
         end
-      end else if (key == "reg_error" || key == "sense_ratio") begin
+      end else if (key == "reg_error" || key == "sense_ratio" || key == "cmp_offset_na") begin
         n = $sscanf(body, "%s %f %f %s", key, a, v, extra);
         if (n != 3) $fatal(1, "strap_model: %s line %0d does not parse: %s", file, lineno, line);
         if (key == "reg_error") table_add(REG, a, v, key);
-        else table_add(SENSE, a, v, key);
+        else if (key == "sense_ratio") table_add(SENSE, a, v, key);
+        else table_add(OFFSET, a, v, key);
       end else if (key == "startup_rise") begin
         n = $sscanf(body, "%s %f %f %f %s", key, a, f, v, extra);
         if (n != 4 || !(f > 0.0) || f > 1.0 || v < 0.0)
@@ -156,7 +174,9 @@ module strap_model (
     for (int k = 0; k < 8; k++)
       if (!have_bit[k]) $fatal(1, "strap_model: no bit_weight %0d in %s", k, file);
     if (!have_idref) $fatal(1, "strap_model: no idref_na in %s", file);
-    if (!have_offset) $fatal(1, "strap_model: no cmp_offset_na in %s", file);
+    if (!have_leak) $fatal(1, "strap_model: no idac_leak_na in %s", file);
+    if (tab_n[OFFSET] == 0) $fatal(1, "strap_model: no cmp_offset_na in %s", file);
+    if (!have_cload) $fatal(1, "strap_model: no startup_cload_pf in %s", file);
     if (!(idref > 0.0)) $fatal(1, "strap_model: idref_na must be positive in %s", file);
   endtask
 
@@ -197,6 +217,24 @@ module strap_model (
     return rise_ns(n_frac - 1, r);
   endfunction
 
+  // the latest ready time over the straps of the start-up table (its ends included), in ns;
+  // between them and outside the table no strap is later
+  function automatic real latest_ready_ns();
+    real latest;
+    latest = 0.0;
+    for (int k = 0; k < tab_n[RISE + n_frac - 1]; k++)
+      if (tab_y[RISE + n_frac - 1][k] * 1e3 > latest) latest = tab_y[RISE + n_frac - 1][k] * 1e3;
+    return latest;
+  endfunction
+
+  // the straps of the start-up table's ready points: how many, and the k-th (ohm)
+  function automatic int ready_straps();
+    return tab_n[RISE + n_frac - 1];
+  endfunction
+  function automatic real ready_strap(input int k);
+    return tab_x[RISE + n_frac - 1][k];
+  endfunction
+
   // V(RES) over its settled value, t ns after ENA rose, strap r: straight between the points
   function automatic real rise(input real t, input real r);
     real t0, f0, t1;
@@ -211,6 +249,21 @@ module strap_model (
     return 1.0;
   endfunction
 
+  // d rise / dt in 1/s, t ns after ENA rose, strap r: the slope of the segment rise() is on
+  // at t, 0 once RES is ready
+  function automatic real rise_slope(input real t, input real r);
+    real t0, f0, t1;
+    t0 = 0.0;
+    f0 = 0.0;
+    for (int j = 0; j < n_frac; j++) begin
+      t1 = rise_ns(j, r);
+      if (t < t1) return (rise_frac[j] - f0) / ((t1 - t0) * 1e-9);
+      t0 = t1;
+      f0 = rise_frac[j];
+    end
+    return 0.0;
+  endfunction
+
   // I(RES) = (vref + reg_error(I)) / r, solved by fixed-point steps (the error is millivolts)
   function automatic real pin_current(input real r, input real v);
     real i;
@@ -219,18 +272,33 @@ module strap_model (
     return i;
   endfunction
 
+  // I(RES) t ns after ENA rose, strap r, VREF v: the strap's share of the rise, V(RES) / r, and
+  // the load's charge, cload dV(RES)/dt
+  function automatic real start_current(input real t, input real r, input real v);
+    real i_set, v_set;
+    i_set = pin_current(r, v);
+    v_set = v + reg_error(i_set);
+    return rise(t, r) * v_set / r + cload * v_set * rise_slope(t, r);
+  endfunction
+
   // ISNS at pin current i
   function automatic real isns(input real i);
     return sense_ratio(i) * i;
   endfunction
 
-  // IDAC = IDREF * sum of dac[b] * bit_weight[b]; an unknown bit counts as off
+  // IDAC = IDREF * sum of dac[b] * bit_weight[b], and the all-off leakage while ena is high;
+  // an unknown bit counts as off
   function automatic real idac(input logic [7:0] code);
     real sum;
     sum = 0.0;
     for (int b = 0; b < 8; b++)
       if (code[b] === 1'b1) sum += bit_weight[b];
-    return idref * sum;
+    return idref * sum + ((ena === 1'b1) ? idac_leak : 0.0);
+  endfunction
+
+  // the comparator's ISNS-referred offset at IDAC i (A)
+  function automatic real cmp_offset(input real i);
+    return lookup(OFFSET, i * 1e9) * 1e-9;
   endfunction
 
   // ---- time: ena, start-up, decision ----
@@ -239,16 +307,17 @@ module strap_model (
   logic    ena_was;  // ena as last seen
   bit      loaded;
 
-  // the comparator's decision now: the pin current as far as RES has risen
+  // the comparator's decision now: the pin current as RES rises, with the load's charge
   task automatic decide();
-    real i;
+    real i, i_dac;
     if (!loaded || ena !== 1'b1) begin
       cmpl = 1'b0;
       return;
     end
     if (!(r_strap > 0.0)) $fatal(1, "strap_model: r_strap must be positive, got %g", r_strap);
-    i = rise($realtime - t_rise, r_strap) * pin_current(r_strap, vref);
-    cmpl = (isns(i) > idac(dac) + cmp_offset) ? 1'b1 : 1'b0;
+    i = start_current($realtime - t_rise, r_strap, vref);
+    i_dac = idac(dac);
+    cmpl = (isns(i) > i_dac + cmp_offset(i_dac)) ? 1'b1 : 1'b0;
   endtask
 
   // while RES rises after ena, decide again every STEP_NS

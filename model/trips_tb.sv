@@ -1,9 +1,14 @@
 // trips_tb: the model's seven trips, by bisection of the strap
 //
-// At each threshold code of strap_ctrl's table, with ena high and past the start-up delay,
-// bisect r_strap (in its log) to where cmpl changes, and print the pin current there
-// (tripK_ua) and the strap (tripK_ohm). Then, with dac = 0, the time from the rise of ena to
-// that of cmpl at three straps (readyK_ohm, readyK_us). VREF is +vref=V (1.4 unless given).
+// With ena high and RES ready at every strap, print the time from the rise of ena to the start
+// of the bisection (bisect_us); then at each threshold code of strap_ctrl's table bisect r_strap
+// (in its log) to where cmpl changes, and print the pin current there (tripK_ua) and the strap
+// (tripK_ohm). Then, with dac = 0, the time from the rise of ena to that of cmpl at three straps
+// (readyK_ohm, readyK_us). VREF is +vref=V (1.4 unless given).
+// The bisection starts 1 us after the latest ready time over the straps of the model's start-up
+// table, or +wait_us=US after the rise of ena when given; it stops with an error unless RES is
+// ready then at every strap of that table, its ends included (a short +wait_us is how the
+// known-answer tests make it stop).
 `timescale 1ns / 1ps
 
 module trips_tb;
@@ -33,7 +38,7 @@ module trips_tb;
   real straps[3] = '{30100.0, 107000.0, 1210000.0};
 
   initial begin
-    real lo, hi, mid, v;
+    real lo, hi, mid, v, wait_ns;
     logic c_lo, c_hi, c;
     string text;
 
@@ -43,10 +48,21 @@ module trips_tb;
     ena = 1'b0;
     r_strap = 1.0e5;
 
-    // past start-up: the delay of the longest strap, twice over
+    // past start-up: the latest ready time over the start-up table's straps, and 1 us
     #10;
     ena = 1'b1;
-    #(2.0 * model.startup_ns(1.0e7) + 1000.0);
+    wait_ns = model.latest_ready_ns() + 1000.0;
+    if ($value$plusargs("wait_us=%s", text)) wait_ns = text.atoreal() * 1e3;
+    #(wait_ns);
+    for (int j = 0; j < model.ready_straps(); j++) begin
+      v = model.ready_strap(j);
+      if ($realtime - model.t_rise < model.startup_ns(v)) begin
+        $display("FAIL ready: RES at %g ohm is ready %.3f us after ENA, the bisection starts at %.3f us",
+                 v, model.startup_ns(v) / 1000.0, ($realtime - model.t_rise) / 1000.0);
+        $fatal(1, "trips_tb: RES not ready at %g ohm when the bisection starts", v);
+      end
+    end
+    $display("bisect_us = %.3f", ($realtime - model.t_rise) / 1000.0);
 
     for (int k = 1; k <= 7; k++) begin
       dac = ctrl.threshold(3'(k));

@@ -31,6 +31,9 @@ VIEWS = {
     "logic": "behavioural: RTL and model in Icarus",
     "flow": "routed: OpenROAD, slow and fast Liberty",
 }
+# the model bench's own trips are the model's, with parameters from its transistor block runs;
+# only its agree_pct sets the model against the transistors
+MODEL_OWN = "model: parameters from transistor block runs (sense core extracted)"
 TRANSISTORS = "transistors: sense core extracted, other blocks schematic"
 CORE = "transistors: sense core extracted"
 
@@ -154,16 +157,21 @@ def view_of(about, specs, core=False):
         raise DatasheetError(f"no row of the configuration has the words '{about}'")
     if core:
         return CORE
-    views = {VIEWS.get(bench, TRANSISTORS) for bench in benches}
+    views = set()
+    for spec in specs:
+        if spec.get("about") == words:
+            bench, _, figure = spec["figure"].partition(".")
+            own = bench == "model" and figure != "agree_pct"
+            views.add(MODEL_OWN if own else VIEWS.get(bench, TRANSISTORS))
     return " / ".join(sorted(views))
 
 
 def results_table(rows, specs, run, core=False):
-    out = ["| row | limit | worst | unit | where | status | view | run |",
-           "|---|---|---|---|---|---|---|---|"]
-    for row in rows:
+    out = ["| name | row | limit | worst | unit | where | status | view | run |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for name, row in zip(names_in_order(rows, specs), rows):
         status = row["Status"].replace(" on the schematic", "")
-        out.append(f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | "
+        out.append(f"| {name} | {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | "
                    f"{row['Where']} | {status} | {view_of(row['Row'], specs, core)} | {run} |")
     return "\n".join(out)
 
@@ -375,8 +383,9 @@ def write(args):
               f"(row convert_time, {run}, {TRANSISTORS}).\n")
     md.append(f"Sequence (rtl/strap_ctrl.sv, WAIT = {wait}, STEP = {step}, 1 MHz): EN is released "
               "through two flops; then ENA rises with the first threshold code on the DAC, and "
-              f"the analog starts; {wait} clocks later the comparator is read, two synchroniser flops "
-              f"behind, and every {step} clocks the next threshold code is applied, until the comparator "
+              f"the analog starts; the first decision comes {wait + step} clocks after ENA rises, on "
+              f"CMPL as sampled {wait + step - 2} clocks after ENA (two synchroniser flops behind), and "
+              f"every {step} clocks the next threshold code is applied, until the comparator "
               "says the pin current is below the threshold or the seventh is passed. At the stop "
               "CODE is set, DONE rises, ENA falls (the analog powers down) and the DAC returns to 0. "
               "CODE and DONE hold until EN falls; EN low clears every flop at once.\n")

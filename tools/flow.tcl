@@ -7,9 +7,12 @@
 # Prints, read from the flow's own reports:
 #   setup_slack_ns  worst setup slack at the slow corner, 6_finish.rpt
 #   hold_slack_ns   worst hold slack at the fast corner, 6_finish.rpt
-#   violations      detailed routing's violations (5_route_drc.rpt) plus the findings of
-#                   KLayout DRC on the final GDS (6_drc.lyrdb, the kit's minimal deck)
-# and exits non-zero when the flow fails or a report or a figure is missing.
+#   violations      detailed routing's violations (5_route_drc.rpt, whose count must agree
+#                   with the router's own final count in its log, 5_2_route.log) plus the
+#                   findings of KLayout DRC on the final GDS (6_drc.lyrdb, the kit's minimal deck,
+#                   whose findings must be as many as the flow's own count, 6_drc_count.rpt)
+# and exits non-zero when the flow fails, a report, a log or a figure is missing, or the
+# routing report and the routing log, or the DRC database and its count, disagree.
 #
 # The deck's chip-level density rules (global density, or coverage of any 800 x 800 um
 # window) are printed apart and not counted: they are met by the chip's fill, not by a
@@ -17,10 +20,10 @@
 
 source [file join [file dirname [info script]] lib files.tcl]
 
-# Read a whole report; a missing one is an error that names it.
-proc flow_read {path} {
+# Read a whole report (or log); a missing one is an error that names it.
+proc flow_read {path {what report}} {
     if {![file isfile $path]} {
-        error "missing report $path"
+        error "missing $what $path"
     }
     return [read_text $path]
 }
@@ -70,9 +73,114 @@ proc flow_slack {paths type corner} {
     return $worst
 }
 
-# Detailed routing's violations: one "violation type:" entry each in its DRC report.
-proc flow_route_violations {text} {
-    return [regexp -all -line {^\s*violation type:} $text]
+# The violations listed in detailed routing's DRC report, as OpenROAD writes each: a
+# "violation type:" line, a tab-indented "srcs:" line, an optional "comment:" line and a
+# "bbox = (x, y) - (x, y) on Layer L" line closing it. A clean route writes an empty report.
+# Any other line, or a last entry without its bbox, is an error: the report is not what the
+# router wrote.
+proc flow_route_report {text} {
+    if {$text eq ""} {
+        return 0
+    }
+    if {[string index $text end] ne "\n"} {
+        error "routing report cut: its last line has no end"
+    }
+    set number {-?[0-9]+\.[0-9]+}
+    set bbox "^\tbbox = \\($number, $number\\) - \\($number, $number\\) on Layer \\S+\$"
+    set count 0
+    set state bbox
+    set n 0
+    foreach line [split [string range $text 0 end-1] \n] {
+        incr n
+        if {[regexp {^violation type: \S} $line]} {
+            set want {bbox}
+            set next type
+        } elseif {[regexp {^\tsrcs:} $line]} {
+            set want {type}
+            set next srcs
+        } elseif {[regexp {^\tcomment: } $line]} {
+            set want {srcs}
+            set next comment
+        } elseif {[regexp $bbox $line]} {
+            set want {srcs comment}
+            set next bbox
+            incr count
+        } else {
+            error "garbled routing report, line $n: '$line'"
+        }
+        if {$state ni $want} {
+            error "garbled routing report, line $n out of place: '$line'"
+        }
+        set state $next
+    }
+    if {$state ne "bbox"} {
+        error "routing report cut: its last violation has no bbox"
+    }
+    return $count
+}
+
+# Detailed routing's own final violation count in its log: the "Number of violations" line
+# (DRT-0199) that closes the last iteration of the last run, after that run's start (DRT-0194)
+# and before its "Complete detail routing" (DRT-0198), all after the log's detailed_route
+# command that writes 5_route_drc.rpt (the stock flow's antenna repair may route again without
+# echoing it). A count that is not a whole number is an error, and so is a log without the
+# command, the start, a count or the end.
+proc flow_route_log {text} {
+    set command -1
+    set start -1
+    set counted -1
+    set done -1
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp {^detailed_route\s.*-output_drc\s+(\S+)} $line -> drc]} {
+            if {[file tail $drc] ne "5_route_drc.rpt"} {
+                error "the route log's detailed_route writes $drc, not 5_route_drc.rpt"
+            }
+            set command $n
+        } elseif {[regexp {\[INFO DRT-0194\]\s+Start detail routing} $line]} {
+            set start $n
+        } elseif {[regexp {\[INFO DRT-0199\]\s+Number of violations\s*=\s*(.*)$} $line -> value]} {
+            if {![regexp {^([0-9]+)\.$} [string trim $value] -> number]} {
+                error "garbled violation count '[string trim $value]' in the route log, line $n"
+            }
+            set counted $n
+            set count [scan $number %d]
+        } elseif {[regexp {\[INFO DRT-0198\]\s+Complete detail routing} $line]} {
+            set done $n
+        }
+    }
+    if {$command < 0} {
+        error "no detailed_route command in the route log"
+    }
+    if {$start < $command} {
+        error "no start of detailed routing (DRT-0194) after its command in the route log"
+    }
+    if {$counted < $start} {
+        error "no final violation count (DRT-0199) of detailed routing in the route log"
+    }
+    if {$done < $counted} {
+        error "detailed routing did not complete (no DRT-0198 after its last count) in the route log"
+    }
+    return $count
+}
+
+# Detailed routing's violations: the entries of its DRC report, which must be as many as the
+# router's own final count in its log.
+proc flow_route_violations {report log} {
+    set report_text [flow_read $report]
+    set log_text [flow_read $log "route log"]
+    if {[catch {flow_route_report $report_text} listed]} {
+        error "$listed, in $report"
+    }
+    if {[catch {flow_route_log $log_text} counted]} {
+        error "$counted, $log"
+    }
+    if {$listed != $counted} {
+        error "routing report and routing log disagree: $report lists $listed violations,\
+            detailed routing's final count in $log is $counted"
+    }
+    return $counted
 }
 
 # KLayout DRC's findings in its report database: {violations N density M}, density for the
@@ -100,11 +208,52 @@ proc flow_drc {text} {
     return $counts
 }
 
-# The three figures from a folder of reports.
-proc flow_figures {reports} {
+# The flow's own count of KLayout DRC's findings, 6_drc_count.rpt: the stock Makefile writes
+# it with grep -c "<value>" on the database, so it is one whole number in decimal on a line of
+# its own (0 included) and nothing else; an empty file (grep failed) or any other text is an
+# error.
+proc flow_drc_count {text} {
+    if {[regexp {^[0-9]+$} $text]} {
+        error "DRC count cut: its line has no end"
+    }
+    if {![regexp {^(0|[1-9][0-9]*)\n$} $text -> number]} {
+        set shown [string map {\n \\n} [string range [string trimright $text \n] 0 39]]
+        error "garbled DRC count '$shown'"
+    }
+    return [scan $number %d]
+}
+
+# KLayout DRC's findings, as flow_drc reads them from the database, whose total (density
+# findings and violations together) must be the flow's own count in its count file. The
+# count file counts the database's lines that hold a <value>: one per finding in the
+# databases of the reference runs, each finding's one marker shape. A disagreement names both
+# files, the findings read and the lines with a <value> in the database.
+proc flow_drc_findings {database count_file} {
+    set text [flow_read $database]
+    if {[catch {flow_drc $text} counts]} {
+        error "$counts, in $database"
+    }
+    set count_text [flow_read $count_file "DRC count"]
+    if {[catch {flow_drc_count $count_text} counted]} {
+        error "$counted, in $count_file"
+    }
+    set read [expr {[dict get $counts violations] + [dict get $counts density]}]
+    if {$read != $counted} {
+        set values [llength [lsearch -all [split $text \n] *<value>*]]
+        error "DRC database and DRC count disagree: $database holds $read findings\
+            ([dict get $counts violations] violations, [dict get $counts density] density;\
+            $values lines with a <value>), the count in $count_file is $counted"
+    }
+    return $counts
+}
+
+# The three figures from a folder of reports and the folder of the flow's logs.
+proc flow_figures {reports logs} {
     set paths [flow_paths [flow_read [file join $reports 6_finish.rpt]]]
-    set route [flow_route_violations [flow_read [file join $reports 5_route_drc.rpt]]]
-    set drc [flow_drc [flow_read [file join $reports 6_drc.lyrdb]]]
+    set route [flow_route_violations [file join $reports 5_route_drc.rpt] \
+        [file join $logs 5_2_route.log]]
+    set drc [flow_drc_findings [file join $reports 6_drc.lyrdb] \
+        [file join $reports 6_drc_count.rpt]]
     return [dict create \
         setup_slack_ns [flow_slack $paths max slow] \
         hold_slack_ns [flow_slack $paths min fast] \
@@ -174,13 +323,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     # the figures from the flow's reports
-    if {[catch {flow_figures [file join $work reports ihp-sg13g2 strap_ctrl base]} figures]} {
+    if {[catch {flow_figures [file join $work reports ihp-sg13g2 strap_ctrl base] \
+            [file join $work logs ihp-sg13g2 strap_ctrl base]} figures]} {
         puts stderr "flow: $figures"
         exit 1
     }
-    puts "flow: [dict get $figures route_violations] violations after detailed routing,\
+    puts "flow: [dict get $figures route_violations] violations after detailed routing (its report\
+        and its log agree),\
         [dict get $figures drc_violations] in KLayout DRC, and [dict get $figures density]\
-        chip-level density findings left to the chip's fill"
+        chip-level density findings left to the chip's fill (the DRC database and its count\
+        agree)"
     foreach name {setup_slack_ns hold_slack_ns violations} {
         puts "$name = [dict get $figures $name]"
     }

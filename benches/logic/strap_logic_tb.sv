@@ -143,7 +143,7 @@ module strap_logic_tb;
     finish(what, want, t_en);
   endtask
 
-  // EN falls mid-conversion, clocks after its rise on strap r_first (at where); the
+  // EN falls mid-conversion, clocks after its rise on strap r_first (where names the point); the
   // conversion that follows, on strap r_then, must give want.
   task automatic interrupt(input string where, input real r_first, input int clocks,
                            input real r_then, input logic [2:0] want);
@@ -154,16 +154,16 @@ module strap_logic_tb;
     @(negedge clk);
     #200 en = 1'b1;
     repeat (clocks) @(posedge clk);
-    #1 check({"EN high in ", where}, ena === 1'b1 && done === 1'b0 && dac !== 8'd0,
+    #1 check({"EN high ", where}, ena === 1'b1 && done === 1'b0 && dac !== 8'd0,
              "ena 1 done 0 with a threshold applied", outputs());
     #300 en = 1'b0;
-    #1 check_cleared({"EN low in ", where, " clears"});
+    #1 check_cleared({"EN low ", where, " clears"});
     r_strap = r_then;
     repeat (2) @(posedge clk);
     @(negedge clk);
     #200 en = 1'b1;
     t_start = $realtime;
-    finish({"conversion after EN fell in ", where}, want, t_start);
+    finish({"conversion after EN fell ", where}, want, t_start);
   endtask
 
   initial begin
@@ -185,10 +185,10 @@ module strap_logic_tb;
     end
 
     // EN falls while the analog settles, then a whole conversion on the same strap
-    interrupt("the wait", 45300.0, 20, 45300.0, 3'd6);
+    interrupt("in the wait", 45300.0, 20, 45300.0, 3'd6);
 
     // EN falls between two thresholds, the strap changes, then a whole conversion
-    interrupt("threshold 2", 30100.0, 67, 301000.0, 3'd2);
+    interrupt("past threshold 2", 30100.0, 67, 301000.0, 3'd2);
 
     // CLK stops mid-conversion, then EN falls: the analog goes off without an edge
     cases++;

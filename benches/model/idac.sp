@@ -42,7 +42,7 @@ xcmp vdd 0 idac_c isns vbn vbp enh cmpo icmp
 xlsdn vdd vddl 0 cmpo cmpl ls_dn
 ccmpl cmpl 0 5f
 
-* ISNS: the divider, fed about 1 uA from VDD through a resistor
+* ISNS: the divider, fed about 1.6 uA from VDD through 1.5 MOhm (VDD less its input's diode drop)
 rsrc vdd isr 1.5meg
 xdiv vdd 0 isr isns vbnc sense_div
 

@@ -9,7 +9,15 @@ vena ena_s 0 {vddl}
 rena ena_s ena 2k
 vdon don 0 {vddl}
 vdoff doff 0 0
-xana vdd vddl 0 vref ibias res ena doff doff doff doff doff don don don cmpl strap_analog
+rd7 doff d7 2k
+rd6 doff d6 2k
+rd5 doff d5 2k
+rd4 doff d4 2k
+rd3 doff d3 2k
+rd2 don d2 2k
+rd1 don d1 2k
+rd0 don d0 2k
+xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the drawn cascode's well at X: the kit's n-well junction capacitance (the extraction has none)
 .include $ROOT/benches/well.spice

@@ -10,7 +10,15 @@ vena ena_s 0 pwl(0 0 2u 0 2.001u {vddl})
 rena ena_s ena 2k
 vdon don 0 {vddl}
 vdoff doff 0 0
-xana vdd vddl 0 vref ibias res ena doff doff doff doff doff don don don cmpl strap_analog
+rd7 doff d7 2k
+rd6 doff d6 2k
+rd5 doff d5 2k
+rd4 doff d4 2k
+rd3 doff d3 2k
+rd2 don d2 2k
+rd1 don d1 2k
+rd0 don d0 2k
+xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the drawn cascode's well at X: the kit's n-well junction capacitance (the extraction has none)
 .include $ROOT/benches/well.spice
@@ -26,6 +34,8 @@ cload res 0 {cload}
 .control
 * the rise of RES from ENA at VDDL / 2: the first times it reaches 10, 50, 90 and 99 % of its
 * value at the end (130 us), and ready, the last time it is 3 mV from that value
+let cload_pf = @cload[capacitance] * 1e12
+echo "startup_cload_pf = $&cload_pf"
 let k = 0
 foreach r 30100 1210000
   let k = k + 1

@@ -10,7 +10,7 @@ proc fake_tree {tree times} {
     file delete -force $tree
     set spec [file join $tree mitre_strap spec]
     set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-    write_text [file join $spec table.md] "$header| EN to DONE, whole circuit, every strap | at most 100 | 89.3 | us | tt | 59.3 | 89.3 | met on the schematic |\n| model against transistors, worst \\|trip(model) / trip(transistors) - 1\\| over the seven thresholds | at most 3 | 0.8 | % | tt | 0.2 | 0.8 | met on the schematic |\n| routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |\n"
+    write_text [file join $spec table.md] "$header| EN to DONE, whole circuit, every strap | at most 100 | 89.3 | us | tt | 59.3 | 89.3 | met on the schematic |\n| model against transistors, worst \\|trip(model) / trip(transistors) - 1\\| over the seven thresholds | at most 3 | 0.8 | % | tt | 0.2 | 0.8 | met on the schematic |\n| routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |\n| the model's trip between codes 0 and 1, inside the 1210 and 549 kOhm strap currents (the specification's bounds of trip1) | at least 1.1921, at most 2.4743 | 1.75 | uA | tt | 1.74 | 1.75 | met |\n"
     set csv "row,where,value,unit,netlist\n"
     foreach t $times { append csv "convert_time,tt rstrap=30100,$t,us,schematic\n" }
     foreach corner {tt ss_cold ff_hot} {
@@ -71,7 +71,13 @@ result "the flow row names the routed layout" [string match "*after detailed rou
 result "the core row names the extracted core" [string match "*drawn core alone | at most 1.5 | 0.02 | % | tt | met | transistors: sense core extracted | core sign-off |*" $text]
 result "margins from the goals" [string match "*trip1 11.2, trip2 12.2*trip7 17.2 sigma*" $text]
 result "area of the drawn core" [string match "*Drawn sense core: 8324.6 um2*" $text]
-result "WAIT from the RTL" [regexp {WAIT = (\d+)} $text -> wait]
+result "WAIT from the RTL" [regexp {WAIT = (\d+), STEP = (\d+)} $text -> wait step]
+if {[info exists step]} {
+    result "first decision WAIT + STEP clocks after ENA, on CMPL of WAIT + STEP - 2" [string match \
+        "*first decision comes [expr {$wait + $step}] clocks after ENA rises, on CMPL as sampled [expr {$wait + $step - 2}] clocks after ENA*" $text]
+}
+result "rows named in the datasheet's table" [expr {[string match "*| convert_time | EN to DONE*" $text] && [string match "*| model_agree | model against*" $text]}]
+result "the model's own trip is the model's, not against transistors" [string match "*| model_trip1 | the model's trip*| met | model: parameters from transistor block runs*" $text]
 result "the pending rows are listed" [string match "*| second_strap | a later mode |*" $text]
 set fd [open [file join $tree README.md] r]
 set readme [read $fd]

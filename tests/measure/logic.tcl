@@ -98,8 +98,7 @@ if {[string first $cleared $text] < 0} {
 # the model with the typed-in parameters
 set model [file join $root model strap_model.sv]
 set counts [bench_counts model $typed $rtl $model]
-count_is "sequencer and model, typed parameters" $counts failures 0 \
-    -miss "the model's start-up wake is rounded to 1 ps and can land before RES is ready, so CMPL stays low until the DAC moves"
+count_is "sequencer and model, typed parameters" $counts failures 0
 count_is "sequencer and model, typed parameters" $counts x_outputs 0
 
 # a missing parameter file, and one without IDREF, must fail

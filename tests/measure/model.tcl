@@ -7,17 +7,27 @@ set cases [file join $root tests cases]
 
 # ---- the model in Icarus: trips and start-up of a hand-computed case ----
 
-# V(RES) = 1.4 V + 10 mV, ISNS = I / 20, IDREF 800 nA, offset +20 nA, bit 3 at 0.13 of IDREF:
-#   trip = (800 nA x weight(code) + 20 nA) x 20, strap = 1.41 V / trip
-#   code 7 (bits 0 1 2):  weight 0.109375, trip 2.150 uA, 655814 ohm
-#   code 14 (bits 1 2 3): weight 0.22375,  trip 3.980 uA, 354271 ohm
-#   code 152 (bits 3 4 7): weight 2.38,    trip 38.48 uA
-# a factor of 2 in the sense ratio, or the offset's sign swapped (1.350 uA at code 7), or the
-# regulator error's sign swapped (1.39 V, 646512 ohm) falls outside these tolerances.
-# Start-up, V(RES) half way at 20 us (30.1 kOhm) and 30 us (1.21 MOhm), settled at 40 and 60 us:
-# with the DAC at 0, cmpl rises once I(RES) passes 20 nA x 20 = 0.4 uA, at 0.342 us (30.1 kOhm),
-# 1.423 us (107 kOhm, the half-way time 23.43 us between the ends in log strap) and 20.596 us
-# (1.21 MOhm), each to the model's 10 ns decision step
+# V(RES) = 1.4 V + 10 mV, ISNS = I / 20, IDREF 800 nA, IDAC leaking 4 nA, bit 3 at 0.13 of IDREF,
+# offset 20 nA at IDAC 100 nA and below, 40 nA at 1000 nA and above, in log IDAC between:
+#   IDAC = 800 nA x weight(code) + 4 nA, trip = (IDAC + offset(IDAC)) x 20, strap = 1.41 V / trip
+#   code 7 (bits 0 1 2):  weight 0.109375, IDAC 91.5 nA, offset 20 nA, trip 2.230 uA, 632287 ohm
+#   code 14 (bits 1 2 3): weight 0.22375, IDAC 183 nA, offset 20 + 20 log10(1.83) = 25.249 nA,
+#                         trip 4.16498 uA, 338537 ohm
+#   code 41 (bits 0 3 5): weight 0.645625, IDAC 520.5 nA, offset 34.328 nA, trip 11.0966 uA
+#   code 152 (bits 3 4 7): weight 2.38, IDAC 1908 nA, offset 40 nA (held), trip 38.96 uA
+# a factor of 2 in the sense ratio, the offset's sign swapped (1.430 uA at code 7), the leakage
+# left out (2.150 uA at code 7), doubled (2.310) or of the other sign (2.070), one offset for all
+# codes (4.060 uA at code 14), the offset interpolated in IDAC, not its log (4.097 uA), or carried
+# on past the table's end (39.07 uA at code 152), or the regulator error's sign swapped (1.39 V, 623318
+# ohm) falls outside these tolerances.
+# Start-up, V(RES) half way at 20 us (30.1 kOhm) and 30 us (1.21 MOhm), 23.434 us at 107 kOhm
+# (log strap); with the DAC at 0 cmpl rises once I(RES) passes (4 + 20 nA) x 20 = 0.48 uA, where
+# I(RES) = 1.41 V / R x (t + R x 10 pF) x slope, slope 0.5 / the half-way time:
+#   30.1 kOhm: 0.10887 us, 107 kOhm: 0.63716 us, 1.21 MOhm: 12.6149 us
+# each to the model's 10 ns decision step; without the load's charge 0.410, 1.707 and 24.715 us,
+# with it twice 0, 0 and 0.515 us, with it of the other sign 0.711, 2.777 and 36.8 us.
+# RES is ready 130 us after ENA at 30.1 kOhm, later than at 1.21 MOhm (60 us): the bisection
+# starts 1 us after the later, 131 us, and so in the mirror set, ready at 40 and 130 us.
 puts "  running the model on hand-made parameters"
 set folder [file join $work model_known]
 set failed_run [catch {model::model_trips [file join $cases model_params_known.txt] $folder} trips]
@@ -26,22 +36,51 @@ if {!$failed_run} {
     set log [blocks::log $folder]
     set figures [blocks::figures $log]
     foreach {name want tolerance} {
-        trip1_ua 2.150 0.001 trip2_ua 3.980 0.002 trip7_ua 38.48 0.02
-        trip1_ohm 655814 100 trip2_ohm 354271 60
-        ready1_us 0.342 0.012 ready2_us 1.423 0.012 ready3_us 20.596 0.012
+        bisect_us 131.0 0.0005
+        trip1_ua 2.230 0.001 trip2_ua 4.16498 0.002 trip4_ua 11.0966 0.002 trip7_ua 38.96 0.02
+        trip1_ohm 632287 100 trip2_ohm 338537 60
+        ready1_us 0.110 0.012 ready2_us 0.640 0.012 ready3_us 12.620 0.012
     } {
         set got [expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}]
         result "model, $name = $want" [expr {[string is double -strict $got] && abs($got - $want) <= $tolerance}] \
             "(got $got)"
     }
 }
+set failed_run [catch {model::model_trips [file join $cases model_params_mirror.txt] [file join $work model_mirror]} trips]
+result "model, hand-made parameters with the strap ends' ready times swapped run" [expr {!$failed_run}] "($trips)"
+if {!$failed_run} {
+    set figures [blocks::figures [blocks::log [file join $work model_mirror]]]
+    foreach {name want tolerance} {bisect_us 131.0 0.0005 trip1_ua 2.230 0.001 trip7_ua 38.96 0.02} {
+        set got [expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}]
+        result "model, swapped ready times, $name = $want" \
+            [expr {[string is double -strict $got] && abs($got - $want) <= $tolerance}] "(got $got)"
+    }
+}
 
-# a parameter missing or a line that does not parse stops the model
-foreach {file label} {model_params_no_idref.txt "IDREF missing" model_params_garbled.txt "a garbled bit weight"
-        model_params_no_ready.txt "no ready point of the start-up"
-        no_such_params.txt "no parameter file"} {
-    set failed_run [catch {model::model_trips [file join $cases $file] [file join $work model_refused]} message]
-    result "model, $label fails" [expr {$failed_run && [string match "*trips_tb failed*" $message]}] "($message)"
+# the bisection stops when RES is not ready at either strap end: 100 us after ENA, the 30.1 kOhm
+# end of the known set (130 us) and the 1.21 MOhm end of the mirror set (130 us) are not
+set vvp [file join $work model_known trips_tb.vvp]
+foreach {file end} {model_params_known.txt 30100 model_params_mirror.txt 1.21e+06} {
+    set failed_run [catch {exec vvp -n $vvp +model_params=[file join $cases $file] +wait_us=100 2>@1} message]
+    result "model, bisection 100 us after ENA with RES ready at 130 us at $end ohm fails" \
+        [expr {$failed_run && [string match "*RES not ready at $end ohm*" $message]}] "($message)"
+}
+
+# a parameter missing or a line that does not parse stops the model, with its reason
+foreach {file label expect} {
+    model_params_no_idref.txt "IDREF missing" "no idref_na"
+    model_params_garbled.txt "a garbled bit weight" "does not parse: bit_weight 5 0.5.1"
+    model_params_no_ready.txt "no ready point of the start-up" "no startup_rise of fraction 1"
+    model_params_no_leak.txt "the DAC's leakage missing" "no idac_leak_na"
+    model_params_no_cload.txt "the start-up load missing" "no startup_cload_pf"
+    model_params_one_offset.txt "an offset without its IDAC" "does not parse: cmp_offset_na 20"
+    no_such_params.txt "no parameter file" "cannot open parameter file"
+} {
+    set folder [file join $work model_refused]
+    set failed_run [catch {model::model_trips [file join $cases $file] $folder} message]
+    set log [expr {[file exists [file join $folder run.log]] ? [blocks::log $folder] : ""}]
+    result "model, $label fails" [expr {$failed_run && [string match "*trips_tb failed*" $message]
+        && [string match "*$expect*" $log]}] "($message)"
 }
 
 # ---- the block runs' parameter file ----
@@ -67,8 +106,9 @@ proc fake_blocks {dir {map {}}} {
     if {$out ne ""} { close $out }
 }
 
-# the parameters as written: offset from the first code (0.5 nA, not the others' 0.9 .. 3.4),
-# IDREF, bit 7's weight, both start-up delays, every table line
+# the parameters as written: the offset at each code against its IDAC (0.5 nA at 109.375 nA to
+# 3.4 nA at 2375 nA), IDREF, the DAC's leakage, bit 7's weight, both start-up delays, the start-up
+# load, every table line
 puts "  collecting fake block runs"
 set dir [file join $work model_blocks]
 fake_blocks $dir
@@ -79,8 +119,12 @@ if {[catch {blocks::collect $dir} path]} {
     set text [read $fd]
     close $fd
     foreach {pattern label} {
-        {^cmp_offset_na 0.5$} "offset of the first code, 0.5 nA"
+        {^cmp_offset_na 109.375 0.5$} "offset 0.5 nA at code 7, IDAC 109.375 nA"
+        {^cmp_offset_na 640.625 1.8$} "offset 1.8 nA at code 41, IDAC 640.625 nA"
+        {^cmp_offset_na 2375 3.4$} "offset 3.4 nA at code 152, IDAC 2375 nA"
         {^idref_na 1001.5$} "IDREF 1001.5 nA"
+        {^idac_leak_na 0.0125$} "DAC leakage 0.0125 nA"
+        {^startup_cload_pf 100$} "start-up load 100 pF"
         {^bit_weight 7 2.014$} "bit 7 weight 2.014"
         {^startup_rise 30100 1 63.5$} "ready 63.5 us at 30.1 kOhm"
         {^startup_rise 1.21e\+06 1 38.5$} "ready 38.5 us at 1.21 MOhm"
@@ -91,7 +135,21 @@ if {[catch {blocks::collect $dir} path]} {
     } {
         result "blocks, $label" [regexp -line $pattern $text]
     }
-    result "blocks, 8 + 13 + 8 table lines" [expr {[regexp -all -line {^(reg_error|sense_ratio|bit_weight) } $text] == 29}]
+    result "blocks, 8 + 13 + 8 + 7 table lines" \
+        [expr {[regexp -all -line {^(reg_error|sense_ratio|bit_weight|cmp_offset_na) } $text] == 36}]
+    result "blocks, one leakage, one IDREF, one load" [expr {[regexp -all -line {^idac_leak_na } $text] == 1
+        && [regexp -all -line {^idref_na } $text] == 1 && [regexp -all -line {^startup_cload_pf } $text] == 1}]
+
+    # the model reads what blocks writes: the bisection starts 1 us after the later ready time,
+    # 63.5 us at 30.1 kOhm (not 38.5 us at 1.21 MOhm)
+    set failed_run [catch {model::model_trips $path [file join $work model_on_blocks]} trips]
+    result "model, on the fake runs' parameters, runs" [expr {!$failed_run}] "($trips)"
+    if {!$failed_run} {
+        set figures [blocks::figures [blocks::log [file join $work model_on_blocks]]]
+        set got [expr {[dict exists $figures bisect_us] ? [dict get $figures bisect_us] : "none"}]
+        result "model, on the fake runs' parameters, bisect_us = 64.5" \
+            [expr {[string is double -strict $got] && abs($got - 64.5) <= 0.0005}] "(got $got)"
+    }
 }
 
 # a missing or garbled figure, or a failed run, stops the parameter file
@@ -101,6 +159,14 @@ foreach {map label expect} {
     {"sense7_ua = 10" "sense7_ua = 1O"} "a garbled pin current" "garbled sense7_ua"
     {"startup2_us = 38.5" "Error: measure t_last failed"} "a failed start-up measure" "startup run failed"
     {"startup1_f90_us = 21.0\n" ""} "a start-up point missing" "printed no startup1_f90_us"
+    {"leak_na = 0.0125\n" ""} "the DAC's leakage missing" "printed no leak_na"
+    {"leak_na = 0.0125" "leak_na = 0.0125e"} "a garbled DAC leakage" "garbled leak_na"
+    {"cmp3_idac_na = 375.000" "cmp3_idac_na = 375..000"} "a garbled IDAC at code 24" "garbled cmp3_idac_na"
+    {"cmp2_idac_na = 218.750" "cmp2_idac_na = -218.750"} "a negative IDAC at code 14" "IDAC = -218.750 nA at threshold 2"
+    {"cmp6_idac_na = 1562.500\n" ""} "an IDAC missing at code 100" "printed no cmp6_idac_na"
+    {"startup_cload_pf = 100\n" ""} "the start-up load missing" "printed no startup_cload_pf"
+    {"startup_cload_pf = 100" "startup_cload_pf = nan"} "a garbled start-up load" "garbled startup_cload_pf"
+    {"startup_cload_pf = 100" "startup_cload_pf = -100"} "a negative start-up load" "a load of -100 pF"
 } {
     fake_blocks $dir $map
     set failed_run [catch {blocks::collect $dir} message]

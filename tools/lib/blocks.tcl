@@ -167,16 +167,29 @@ proc blocks::collect {dir} {
     }
     lappend params [format "idref_na %.6g" $idref]
 
-    # comparator offset at the first threshold (code 7), where a fixed offset weighs most; the
-    # other six are read too, so a run that fails at any code fails here
+    # the DAC's all-off leakage, IDAC at code 0, as signed as the bit currents
+    set leak [blocks::figure $figures idac leak_na $folder]
+    lappend params [format "idac_leak_na %.6g" $leak]
+
+    # comparator offset at each threshold code, against the IDAC it tripped at
     lassign [dict get $got icmp] figures folder
     for {set k 1} {$k <= [dict get $counts cmp]} {incr k} {
-        set offset($k) [blocks::figure $figures icmp cmp${k}_offset_na $folder]
+        set idac [blocks::figure $figures icmp cmp${k}_idac_na $folder]
+        set offset [blocks::figure $figures icmp cmp${k}_offset_na $folder]
+        if {$idac <= 0} {
+            error "blocks: icmp printed IDAC = $idac nA at threshold $k, not a current into the comparator (see $folder)"
+        }
+        lappend params [format "cmp_offset_na %.6g %.6g" $idac $offset]
     }
-    lappend params [format "cmp_offset_na %.6g" $offset(1)]
 
-    # the rise of RES at both strap ends: 10, 50, 90, 99 % and ready (fraction 1)
+    # the rise of RES at both strap ends: 10, 50, 90, 99 % and ready (fraction 1), and the load
+    # it charged
     lassign [dict get $got startup] figures folder
+    set cload [blocks::figure $figures startup startup_cload_pf $folder]
+    if {$cload < 0} {
+        error "blocks: startup printed a load of $cload pF (see $folder)"
+    }
+    lappend params [format "startup_cload_pf %.6g" $cload]
     for {set k 1} {$k <= [dict get $counts startup]} {incr k} {
         set ohm [blocks::figure $figures startup startup${k}_ohm $folder]
         foreach pct {10 50 90 99} {

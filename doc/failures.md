@@ -238,9 +238,32 @@ way under stdbuf while conv loaded every core.
 Likely cause (found later on 2026-12-23): tools/flow.tcl set TMPDIR to a folder of its
 own run folder, which in a clean clone is a deep path, and yosys writes ABC's script and files
 under TMPDIR; signoff's runner gives its own tools TMPDIR=/tmp for a hang of ABC on a long
-TMPDIR, and a public project's note on the same deadlock in yosys's abc pass names a
-sandbox TMPDIR as its trigger. Fix: tools/flow.tcl keeps the TMPDIR it is given (/tmp under
+TMPDIR. Fix: tools/flow.tcl keeps the TMPDIR it is given (/tmp under
 signoff and .ci/run). The hang was not made again on demand: a sweep of TMPDIR lengths from 35
 to 280 characters, on a small design and on the stock flow's synthesis of strap_ctrl, with and
 without every core loaded, never hung, and stdbuf stays. What the fix is worth is read from the
 clean-clone CI runs that follow (README, run time).
+
+## flow: an empty routing report or DRC database read as 0 violations
+A review of tools/flow.tcl found that it counted the violation entries of detailed routing's
+report and the findings of the KLayout DRC database, so an empty, cut or re-formatted file gave 0
+violations, a pass (a 0-byte typed-in report stood for a clean route in the tests). Cause: each
+figure had one source and nothing to hold it against. Fix: the report's count must equal the
+router's final count in its own log (5_2_route.log), and the database's findings must equal the
+stock flow's 6_drc_count.rpt; a missing or garbled log or count, or a disagreement, fails; known
+answers in tests/measure/flow.tcl for each way.
+
+## model: four equations short of the transistors
+A review of model/strap_model.sv and its block runs found: the sensed current during start-up
+left out the load's charging current C dV(RES)/dt, which the pass device and its replica carry
+(the effect that once made the 1.21 MOhm straps read 1 on the transistors); model/trips_tb.sv
+waited for the start-up of the 1.21 MOhm end, though the 30.1 kOhm end is ready later, and did
+not check that RES was ready before its bisection; the DAC's all-off leakage, measured by the idac
+run, was dropped; and one comparator offset, the first threshold's, stood for all seven. Cause: the
+equations followed the plan's V(RES)/R and the first threshold only. Fix: the start-up run prints
+its load (startup_cload_pf) and the model adds C times the slope of its rise; trips_tb waits for the
+latest ready time of the table and stops if RES is not ready at either end; idac_leak_na is added
+to IDAC while ENA is high; cmp_offset_na is a table of seven offsets against the IDAC each threshold
+trips at, interpolated. The model bench at tt went from agree_pct 0.1986 % to 0.0035 % (almost all
+of it the offset table; signoff sim signoff/mitre_strap.toml model --corner tt, model against
+transistors with the sense core extracted).
