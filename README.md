@@ -70,7 +70,7 @@ itself: the replica's channel centre on the pass centroid within 5 nm, and every
 
 <!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->
 
-From `signoff run` of 2026-12-23 19:26 UTC (signoff/mitre_strap.toml FAIL, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
+From `signoff run` of 2026-12-23 23:09 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
 
 | row | limit | worst | unit | where | status | view |
 |---|---|---|---|---|---|---|
@@ -100,23 +100,23 @@ From `signoff run` of 2026-12-23 19:26 UTC (signoff/mitre_strap.toml FAIL, signo
 | trip5_sigma | at most 0.5981 | 0.26601 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
 | trip6_sigma | at most 0.9322 | 0.37904 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
 | trip7_sigma | at most 1.3288 | 0.47887 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| model_agree | at most 3 | 0.6374 | % | ff_hot | met | model against transistors (sense core extracted) |
+| model_agree | at most 3 | 0.1068 | % | ff_hot | met | model against transistors (sense core extracted) |
 | logic_bench | at most 0 | 0 |  | tt | met | behavioural: RTL and model in Icarus |
 | logic_reset | at most 0 | 0 |  | tt | met | behavioural: RTL and model in Icarus |
-| flow_setup_slack | at least 0 |  | ns |  | not measured | routed: OpenROAD, slow and fast Liberty |
-| flow_hold_slack | at least 0 |  | ns |  | not measured | routed: OpenROAD, slow and fast Liberty |
-| flow_violations | at most 0 |  |  |  | not measured | routed: OpenROAD, slow and fast Liberty |
+| flow_setup_slack | at least 0 | 598.67 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
+| flow_hold_slack | at least 0 | 0.11 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
+| flow_violations | at most 0 | 0 |  | tt | met | routed: OpenROAD, slow and fast Liberty |
 | loop_pm_range | at least 40 | 46.704 | deg | ss_cold cload=4p rstrap=174000 | met | transistors: sense core extracted, other blocks schematic |
 | startup_rails | at most 200 | 36.199 | mV | ss_cold cload=100p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
 | trip_dynamic | at least 1 | 1 |  | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip_dynamic_mismatch | at least 1 | 1 |  | tt sample 1 | met | transistors: sense core extracted, other blocks schematic |
-| model_trip1 | at least 1.1921, at most 2.4743 | 1.7509 | uA | ff_hot | met | model against transistors (sense core extracted) |
-| model_trip2 | at least 2.6274, at most 4.513 | 3.4977 | uA | ff_hot | met | model against transistors (sense core extracted) |
-| model_trip3 | at least 4.7921, at most 7.807 | 5.9979 | uA | ff_hot | met | model against transistors (sense core extracted) |
-| model_trip4 | at least 8.2898, at most 12.6955 | 10.249 | uA | ff_hot | met | model against transistors (sense core extracted) |
-| model_trip5 | at least 13.4806, at most 19.4615 | 16.257 | uA | ff_hot | met | model against transistors (sense core extracted) |
-| model_trip6 | at least 20.6651, at most 29.9871 | 25.009 | uA | ss_cold | met | model against transistors (sense core extracted) |
-| model_trip7 | at least 31.8416, at most 45.1301 | 38.008 | uA | ss_cold | met | model against transistors (sense core extracted) |
+| model_trip1 | at least 1.1921, at most 2.4743 | 1.7587 | uA | tt | met | model: parameters from transistor block runs (sense core extracted) |
+| model_trip2 | at least 2.6274, at most 4.513 | 3.5136 | uA | ss_cold | met | model: parameters from transistor block runs (sense core extracted) |
+| model_trip3 | at least 4.7921, at most 7.807 | 6.0183 | uA | ss_cold | met | model: parameters from transistor block runs (sense core extracted) |
+| model_trip4 | at least 8.2898, at most 12.6955 | 10.274 | uA | ss_cold | met | model: parameters from transistor block runs (sense core extracted) |
+| model_trip5 | at least 13.4806, at most 19.4615 | 16.279 | uA | ss_cold | met | model: parameters from transistor block runs (sense core extracted) |
+| model_trip6 | at least 20.6651, at most 29.9871 | 25.035 | uA | ss_cold | met | model: parameters from transistor block runs (sense core extracted) |
+| model_trip7 | at least 31.8416, at most 45.1301 | 38.043 | uA | ss_cold | met | model: parameters from transistor block runs (sense core extracted) |
 | core_ratio_error | at most 1.5 | 0.021378 | % | ss_cold vref=1.414 | met | transistors: sense core extracted |
 
 <!-- end of results -->
@@ -125,13 +125,14 @@ The datasheet, doc/datasheet.md, has the same rows with their runs, the timing, 
 currents, the area and the curves; `make datasheet` writes both from the last sign-off run
 (build/signoff) and the records of make crossings and make mismatch.
 
-Run time and the last CI run: in the clean-clone run of 2026-12-23 (commit 8d341a7, empty HOME),
-`make test` passed (293 passed, 0 failed) and `bash .ci/run` took about 44 min: 2587 s for
-signoff/mitre_strap.toml and 11 s for signoff/sense_core.toml (SIGNOFF PASS). mitre_strap ended
-SIGNOFF FAIL: every row was met (model_agree, logic_bench, logic_reset and the model's trips among
-them) and every planted fault caught, except the three flow rows, which had no value: the stock
-flow's yosys and yosys-abc hung on their pipes in synthesis while the conv runs loaded every core
-(listed as flow_abc_hang; the flow passes run alone, 188 s). About 8 min of that time is the hang.
+Run time and the last CI run: in the clean-clone run of 2026-12-23 (commit 4f7084a, empty HOME,
+`bash .ci/run`), `make test` passed (342 passed, 0 failed), signoff/mitre_strap.toml ended SIGNOFF
+PASS in 2373 s (spec 42 of 42, goals 8 of 8, faults 3 of 3) and signoff/sense_core.toml SIGNOFF
+PASS in 11 s; the whole run took 41.8 min on 8 cores, against the specification's aim of 30 min
+(listed as ci_time). One conversion (conv, schematic blocks with the extracted core) took 18.7 to
+50.8 s of wall time, median 31.7 s, with eight runs side by side (the 192 runs' log times in that
+run). The flow bench, which had hung in ABC in two earlier runs, passed there (setup 598.67 ns,
+hold 0.11 ns, 0 violations); the results block above comes from that run.
 
 ## Set-up
 
