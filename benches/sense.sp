@@ -4,11 +4,10 @@ sense: replica sense ratio from 1.1 to 48 uA at the RES pin
 
 .include $ROOT/benches/fixture.spice
 
-* the blocks of the sense path, each loaded by its next stage; ISNS passes an ammeter, and
+* the blocks of the sense path, each loaded by its next stage (the comparator by ls_dn), and
+* their logic through level shifters; ISNS passes an ammeter, and
 * the cascode's well at X (7.06 x 8.58 um as drawn) has the kit's n-well junction capacitance
-venh enh_s 0 {vdd}
-renh enh_s enh 1k
-vbn_off bnoff 0 {vdd}
+.include $ROOT/benches/sense_logic.spice
 xbias vdd 0 ibias enh vbn vbnc vbp idref bias
 xreg vdd 0 vref res pg vbn vbnc enh reg_ota
 xcore vdd 0 pg res isr vbp enh sense_core
@@ -17,9 +16,10 @@ dwellarea 0 xcore.x well_area area=60.57 pj=31.28
 dwelledge 0 xcore.x well_edge area=1e-10 pj=14.4
 xdiv vdd 0 isr isns_d vbnc sense_div
 vamm isns_c isns_d 0
-xdac vdd 0 idref bnoff bnoff bnoff bnoff bnoff bnoff bnoff bnoff idac idac
+xdac vdd 0 idref bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 idac idac
 xcmp vdd 0 idac isns_c vbn vbp enh cmpo icmp
-ccmpo cmpo 0 10f
+xlsdn vdd vddl 0 cmpo cmpl ls_dn
+ccmpl cmpl 0 5f
 
 * strap set for each pin current, with its load capacitance
 rstrap res 0 100k

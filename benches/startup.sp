@@ -10,9 +10,8 @@ startup: RES from EN and back off, regulator + sense + load, DAC at the first th
 * ENA rises at 2 us and falls at 102 us with a gate's edge and resistance; dac = 7 throughout
 vena ena_s 0 pwl(0 0 2u 0 2.001u {vddl} 102u {vddl} 102.001u 0)
 rena ena_s ena 2k
-vdon don 0 {vddl}
-vdoff doff 0 0
-xana vdd vddl 0 vref ibias res ena doff doff doff doff doff don don don cmpl strap_analog
+.include $ROOT/benches/code7.spice
+xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate: the kit's n-well junction
 * capacitance (area and edge diodes of its n-well diode, which leak nothing); the extraction has none

@@ -11,14 +11,7 @@ thresh: pin-referred trip current of each threshold code, whole analog at DC
 * logic held through a gate's resistance: enabled, code set per sweep below
 vena ena_s 0 {vddl}
 rena ena_s ena 2k
-vb7 d7 0 0
-vb6 d6 0 0
-vb5 d5 0 0
-vb4 d4 0 0
-vb3 d3 0 0
-vb2 d2 0 0
-vb1 d1 0 0
-vb0 d0 0 0
+.include $ROOT/benches/bits.spice
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate: the kit's n-well junction

@@ -235,33 +235,38 @@ module strap_model (
     return tab_x[RISE + n_frac - 1][k];
   endfunction
 
+  // the rise's points, strap r: point j at time point_ns(j, r) with fraction point_frac(j);
+  // point -1 is the rise of ENA, at 0 with 0
+  function automatic real point_ns(input int j, input real r);
+    return (j < 0) ? 0.0 : rise_ns(j, r);
+  endfunction
+  function automatic real point_frac(input int j);
+    return (j < 0) ? 0.0 : rise_frac[j];
+  endfunction
+
+  // the first point still ahead t ns after ENA rose, strap r; n_frac once RES is ready
+  function automatic int rise_next(input real t, input real r);
+    for (int j = 0; j < n_frac; j++)
+      if (t < rise_ns(j, r)) return j;
+    return n_frac;
+  endfunction
+
   // V(RES) over its settled value, t ns after ENA rose, strap r: straight between the points
   function automatic real rise(input real t, input real r);
-    real t0, f0, t1;
-    t0 = 0.0;
-    f0 = 0.0;
-    for (int j = 0; j < n_frac; j++) begin
-      t1 = rise_ns(j, r);
-      if (t < t1) return f0 + (rise_frac[j] - f0) * (t - t0) / (t1 - t0);
-      t0 = t1;
-      f0 = rise_frac[j];
-    end
-    return 1.0;
+    int j;
+    j = rise_next(t, r);
+    if (j == n_frac) return 1.0;
+    return point_frac(j - 1) + (point_frac(j) - point_frac(j - 1))
+           * (t - point_ns(j - 1, r)) / (point_ns(j, r) - point_ns(j - 1, r));
   endfunction
 
   // d rise / dt in 1/s, t ns after ENA rose, strap r: the slope of the segment rise() is on
   // at t, 0 once RES is ready
   function automatic real rise_slope(input real t, input real r);
-    real t0, f0, t1;
-    t0 = 0.0;
-    f0 = 0.0;
-    for (int j = 0; j < n_frac; j++) begin
-      t1 = rise_ns(j, r);
-      if (t < t1) return (rise_frac[j] - f0) / ((t1 - t0) * 1e-9);
-      t0 = t1;
-      f0 = rise_frac[j];
-    end
-    return 0.0;
+    int j;
+    j = rise_next(t, r);
+    if (j == n_frac) return 0.0;
+    return (point_frac(j) - point_frac(j - 1)) / ((point_ns(j, r) - point_ns(j - 1, r)) * 1e-9);
   endfunction
 
   // I(RES) = (vref + reg_error(I)) / r, solved by fixed-point steps (the error is millivolts)

@@ -7,16 +7,7 @@ model block reg: V(RES) - VREF at every nominal strap, whole analog loading the 
 * logic through a gate's resistance: enabled, DAC at the first threshold code
 vena ena_s 0 {vddl}
 rena ena_s ena 2k
-vdon don 0 {vddl}
-vdoff doff 0 0
-rd7 doff d7 2k
-rd6 doff d6 2k
-rd5 doff d5 2k
-rd4 doff d4 2k
-rd3 doff d3 2k
-rd2 don d2 2k
-rd1 don d1 2k
-rd0 don d0 2k
+.include $ROOT/benches/code7.spice
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the drawn cascode's well at X: the kit's n-well junction capacitance (the extraction has none)

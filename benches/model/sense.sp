@@ -6,26 +6,7 @@ model block sense: ISNS / I(RES) from 1.1 to 48 uA at the RES pin, the sense pat
 * bias, regulator, drawn core with its well at X, divider, and the comparator as ISNS's load;
 * ISNS passes an ammeter; the enable and the DAC bits (all off) come up to VDD through ls_up,
 * as strap_analog wires them, from logic levels through a gate's resistance
-vena ena_s 0 {vddl}
-rena ena_s ena 2k
-xlsen vddl vdd 0 ena enh enhb ls_up
-vdoff doff 0 0
-rd7 doff d7 2k
-rd6 doff d6 2k
-rd5 doff d5 2k
-rd4 doff d4 2k
-rd3 doff d3 2k
-rd2 doff d2 2k
-rd1 doff d1 2k
-rd0 doff d0 2k
-xls7 vddl vdd 0 d7 b7 bn7 ls_up
-xls6 vddl vdd 0 d6 b6 bn6 ls_up
-xls5 vddl vdd 0 d5 b5 bn5 ls_up
-xls4 vddl vdd 0 d4 b4 bn4 ls_up
-xls3 vddl vdd 0 d3 b3 bn3 ls_up
-xls2 vddl vdd 0 d2 b2 bn2 ls_up
-xls1 vddl vdd 0 d1 b1 bn1 ls_up
-xls0 vddl vdd 0 d0 b0 bn0 ls_up
+.include $ROOT/benches/sense_logic.spice
 xbias vdd 0 ibias enh vbn vbnc vbp idref bias
 xreg vdd 0 vref res pg vbn vbnc enh reg_ota
 xcore vdd 0 pg res isr vbp enh sense_core

@@ -9,22 +9,7 @@ model block thresh: the transistors' trips, whole analog at DC, as thresh (a wid
 * logic held through a gate's resistance: enabled, code set per sweep below
 vena ena_s 0 {vddl}
 rena ena_s ena 2k
-vb7 d7_s 0 0
-vb6 d6_s 0 0
-vb5 d5_s 0 0
-vb4 d4_s 0 0
-vb3 d3_s 0 0
-vb2 d2_s 0 0
-vb1 d1_s 0 0
-vb0 d0_s 0 0
-rb7 d7_s d7 2k
-rb6 d6_s d6 2k
-rb5 d5_s d5 2k
-rb4 d4_s d4 2k
-rb3 d3_s d3 2k
-rb2 d2_s d2 2k
-rb1 d1_s d1 2k
-rb0 d0_s d0 2k
+.include $ROOT/benches/bits.spice
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the drawn cascode's well at X: the kit's n-well junction capacitance (the extraction has none)

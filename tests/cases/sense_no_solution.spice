@@ -42,3 +42,12 @@ rout IDAC VSS 1meg
 eisns ISNS VSS VDD VSS 0.6
 rcmpo CMPO VSS 1meg
 .ends icmp
+
+* level shifters: Y at VDD when A is above half VDDL, YB its inverse; ls_dn a load only
+.subckt ls_up VDDL VDD VSS A Y YB
+by Y VSS v = v(A, VSS) > 0.5 * v(VDDL, VSS) ? v(VDD, VSS) : 0
+byb YB VSS v = v(A, VSS) > 0.5 * v(VDDL, VSS) ? 0 : v(VDD, VSS)
+.ends ls_up
+.subckt ls_dn VDD VDDL VSS A Y
+ry Y VSS 1meg
+.ends ls_dn

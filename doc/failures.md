@@ -267,3 +267,23 @@ to IDAC while ENA is high; cmp_offset_na is a table of seven offsets against the
 trips at, interpolated. The model bench at tt went from agree_pct 0.1986 % to 0.0035 % (almost all
 of it the offset table; signoff sim signoff/mitre_strap.toml model --corner tt, model against
 transistors with the sense core extracted).
+
+## benches: logic inputs from ideal sources
+The read of the change found the DAC bits of reg, stab, startup and thresh (and of the model's
+copies of them) tied straight to ideal sources at the level shifters' inputs, and sense driving
+ENH and the DAC's BN lines from ideal sources at VDD in place of ls_up, with icmp's output
+loaded by 10 fF in place of ls_dn. Cause: the decks were written before the rule of real source
+impedance between blocks was applied to static logic levels, and the model's decks copied them.
+Fix: benches/code7.spice (the wait's code 7), benches/bits.spice (bits the deck sets) and
+benches/sense_logic.spice (ENA and the bits through ls_up) drive every logic input through a
+gate's 2 kOhm, shared by the sign-off decks and the model's; sense's comparator drives ls_dn.
+At tt the sense error (0.0996 %) and the seven trips (1.7587 to 38.0646 uA) came out as in the
+CI run of 4f7084a (signoff sim ... sense and thresh --corner tt).
+
+## reg_ota: RES kicked up at power-down
+The datasheet's start-up curve showed RES above VREF after ENA falls; the startup runs of the CI
+run of fa34ea5 give up to 1.894 V at ss_cold with 1 pF at 1.21 MOhm, above VREF + 14 mV for
+12.9 us. Cause (read from reg_ota's netlist, not yet shown by a run): the pull-up that takes PG to
+VDD when ENH falls couples the step through Cc (about 25 pF, through Rz) into RES, which then
+decays through the strap. No row bounds RES after DONE. Fix: not made; a change of the
+power-down sequence needs the plan reviewed first (signoff/pending, powerdown_res).
