@@ -70,7 +70,7 @@ itself: the replica's channel centre on the pass centroid within 5 nm, and every
 
 <!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->
 
-From `signoff run` of 2026-12-23 23:09 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
+From `signoff run` of 2026-12-24 00:11 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
 
 | row | limit | worst | unit | where | status | view |
 |---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ From `signoff run` of 2026-12-23 23:09 UTC (signoff/mitre_strap.toml PASS, signo
 | flow_hold_slack | at least 0 | 0.11 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_violations | at most 0 | 0 |  | tt | met | routed: OpenROAD, slow and fast Liberty |
 | loop_pm_range | at least 40 | 46.704 | deg | ss_cold cload=4p rstrap=174000 | met | transistors: sense core extracted, other blocks schematic |
-| startup_rails | at most 200 | 36.199 | mV | ss_cold cload=100p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
+| startup_rails | at most 200 | 36.2 | mV | ss_cold cload=100p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
 | trip_dynamic | at least 1 | 1 |  | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip_dynamic_mismatch | at least 1 | 1 |  | tt sample 1 | met | transistors: sense core extracted, other blocks schematic |
 | model_trip1 | at least 1.1921, at most 2.4743 | 1.7587 | uA | tt | met | model: parameters from transistor block runs (sense core extracted) |
@@ -125,12 +125,12 @@ The datasheet, doc/datasheet.md, has the same rows with their runs, the timing, 
 currents, the area and the curves; `make datasheet` writes both from the last sign-off run
 (build/signoff) and the records of make crossings and make mismatch.
 
-Run time and the last CI run: in the clean-clone run of 2026-12-23 (commit 4f7084a, empty HOME,
+Run time and the last CI run: in the clean-clone run of 2026-12-23 23:30 to 2026-12-24 00:11 UTC (commit caad71e, empty HOME,
 `bash .ci/run`), `make test` passed (342 passed, 0 failed), signoff/mitre_strap.toml ended SIGNOFF
-PASS in 2373 s (spec 42 of 42, goals 8 of 8, faults 3 of 3) and signoff/sense_core.toml SIGNOFF
-PASS in 11 s; the whole run took 41.8 min on 8 cores, against the specification's aim of 30 min
-(listed as ci_time). One conversion (conv, schematic blocks with the extracted core) took 18.7 to
-50.8 s of wall time, median 31.7 s, with eight runs side by side (the 192 runs' log times in that
+PASS in 2338 s (spec 42 of 42, goals 8 of 8, faults 3 of 3) and signoff/sense_core.toml SIGNOFF
+PASS in 13 s; the whole run took 41.1 min on 8 cores, against the specification's aim of 30 min
+(listed as ci_time). One conversion (conv, schematic blocks with the extracted core) took 16.9 to
+46.4 s of wall time, median 29.5 s, with eight runs side by side (the 192 runs' log times in that
 run). The flow bench, which had hung in ABC in two earlier runs, passed there (setup 598.67 ns,
 hold 0.11 ns, 0 violations); the results block above comes from that run.
 
