@@ -22,22 +22,32 @@ ccmpl cmpl 0 5f
 
 .control
 * every strap at nominal and +-1 %
+* Sweep each strap's three values in one DC run: a sweep starts each point from the last
+* solution, where a fresh operating point needs gmin stepping and takes three times as long.
 let worst = 0
-foreach r 29799 30100 30401 44847 45300 45753 69102 69800 70498 105930 107000 108070 172260 174000 175740 297990 301000 304010 543510 549000 554490 1197900 1210000 1222100
-  alter rstrap $r
-  op
-  let err = abs(v(res) - v(vref))
+let offset_mv = 0
+foreach r 30100 45300 69800 107000 174000 301000 549000 1210000
+  let nominal = $r
+  let low = $r * 0.99
+  let high = $r * 1.01
+  let step = $r * 0.01
+  dc rstrap $&low $&high $&step
+  if length(v(res)) ne 3
+    echo "reg: the sweep around $r Ohm gave no three points"
+    quit 1
+  end
+  let err = vecmax(abs(v(res) - v(vref)))
   if err gt worst
     let worst = err
+  end
+
+  * offset at the 107 kOhm strap, signed, for the mismatch samples
+  if nominal eq 107000
+    let offset_mv = (v(res)[1] - v(vref)[1]) * 1000
   end
 end
 let err_abs_mv = worst * 1000
 echo "err_abs_mv = $&err_abs_mv"
-
-* offset at the 107 kOhm strap, signed, for the mismatch samples
-alter rstrap 107000
-op
-let offset_mv = (v(res) - v(vref)) * 1000
 echo "offset_mv = $&offset_mv"
 
 * disabled: VREF must see no DC load
