@@ -213,8 +213,9 @@ label("Metal2", "RES", 58.4, ARRAY_Y2 + 2.0)
 # ---- sense amplifier below the array ----
 # upper tracks (Metal3) between the array and the PMOS row
 T_TAIL, T_VBP, T_RES, T_XG, T_X, T_ENH, T_VDD = -12.5, -11.5, -10.5, -9.5, -8.5, -7.5, -6.5
-# middle tracks between the PMOS and NMOS rows, lower tracks below the NMOS row
-T_NM, T_GC, T_ENB, T_ENH2, T_ISR = -20.5, -21.5, -22.5, -23.5, -24.5
+# middle tracks between the PMOS and NMOS rows, lower tracks below the NMOS row; GC's only
+# neighbour along its length is NM, since a step on ENB coupled into GC stalled the enable edge
+T_NM, T_GC, T_ENH2, T_ISR, T_ENB = -20.5, -21.5, -22.5, -23.5, -24.5
 T_NS = -30.5
 TAP_Y = -13.0
 P_TOP = -14.0
