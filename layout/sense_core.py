@@ -23,7 +23,6 @@ VIAS = ["Via1", "Via2", "Via3"]
 
 # unit device: every pass unit, the replica and every dummy
 UNIT_W, UNIT_L = 8.0, 10.0
-REPLICA_L = 10.0
 PITCH_X, PITCH_Y = 11.0, 12.0
 
 
@@ -121,7 +120,6 @@ def drop(x, y_from, y_track):
 
 # ---- device masters, one PCell each ----
 unit = pcell("pmosHV", w="8u", l="10u", ng="1")
-replica = unit if REPLICA_L == UNIT_L else pcell("pmosHV", w="8u", l="%gu" % REPLICA_L, ng="1")
 tail = pcell("pmosHV", w="4u", l="20u", ng="1")
 pair = pcell("pmosHV", w="4u", l="2u", ng="1")
 cascode = pcell("pmosHV", w="20u", l="1u", ng="4")
@@ -149,8 +147,7 @@ for j in range(5):
         role = "replica" if (i, j) == (2, 2) else ("pass" if core else "dummy")
         wrapper = lay.create_cell("unit_%s_%d_%d" % (role, i, j))
         ox, oy = PITCH_X * i, PITCH_Y * j
-        length = REPLICA_L if role == "replica" else UNIT_L
-        dev = Mos(replica if role == "replica" else unit, 0, 0, UNIT_W, length, cell=wrapper)
+        dev = Mos(unit, 0, 0, UNIT_W, UNIT_L, cell=wrapper)
         source = dev.widen(0, vias=8)
         drain = dev.widen(1, vias=8)
         gate = dev.head(0, +1)
