@@ -1,9 +1,14 @@
 # mitre-strap
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
 KIT        := ihp-sg13g2
 PDK        := $(KIT)
-export PDK_ROOT PDK
+export PDK_ROOT PDK FLOW_HOME
+
+ifeq ($(wildcard $(PDK_ROOT)/$(KIT)/libs.tech),)
+$(error no $(KIT) under PDK_ROOT=$(PDK_ROOT); set PDK_ROOT to the folder that holds the kit)
+endif
 
 CONFIG     := signoff/mitre_strap.toml
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -17,7 +22,7 @@ JOBS       ?= 2
 SAMPLES    ?= 200
 SEED       ?= 7
 
-.PHONY: all netlists rtl layout layout-png sim cell convert signoff datasheet crossings mismatch flow test clean
+.PHONY: env all netlists rtl layout layout-png sim cell convert signoff datasheet crossings mismatch flow test clean
 
 all: netlists rtl layout
 
@@ -87,6 +92,10 @@ crossings: all
 # fixed-seed mismatch of thresh, reg and tdyn at three corners, outside CI: writes doc/mismatch.md
 mismatch: all
 	tclsh tools/mismatch.tcl --samples $(SAMPLES) --seed $(SEED) -j $(JOBS)
+
+# the kit and flow folders, for scripts that run outside make (.ci/run)
+env:
+	@echo "export PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME)"
 
 # strap_ctrl through the stock OpenROAD flow: prints its slack and violations
 flow:

@@ -5,7 +5,9 @@ import pya
 
 GDS = os.environ.get("SENSE_CORE_GDS", "build/gds/sense_core.gds")
 PNG = os.environ.get("SENSE_CORE_PNG", "doc/sense_core_layout.png")
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+if not os.environ.get("PDK_ROOT"):
+    raise SystemExit("sense_core_png.py: PDK_ROOT is not set; run through make, whose Makefile sets it")
+LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # show the drawn layers from active to the MIM's top plate, no text
 view = pya.LayoutView()

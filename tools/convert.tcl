@@ -14,10 +14,8 @@ if {![regexp {^[0-9.]+[pn]$} $cload]} {
     puts stderr "convert: the RES load must be a capacitance such as 100p, not '$cload'"
     exit 2
 }
-if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-    set ::env(PDK_ROOT) /opt/pdk
-}
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+source [file join [file dirname [info script]] lib files.tcl]
+set kit [file join [env_folder PDK_ROOT convert] ihp-sg13g2 libs.tech ngspice]
 if {![file isdirectory [file join $kit models]]} {
     puts stderr "convert: no ihp-sg13g2 models under $::env(PDK_ROOT)"
     exit 2

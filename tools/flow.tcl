@@ -265,12 +265,8 @@ proc flow_figures {reports logs} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [file normalize [file join [file dirname [info script]] ..]]
     set work [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build flow]}]]
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        set ::env(PDK_ROOT) /opt/pdk
-    }
-    if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
-        set ::env(FLOW_HOME) /opt/orfs/flow
-    }
+    env_folder PDK_ROOT flow
+    env_folder FLOW_HOME flow
 
     # the tools and the stock flow
     foreach tool {make stdbuf yosys openroad klayout} {

@@ -1,6 +1,15 @@
 # files: the whole-file reads and writes that the project's tools and tests share
 
 # Read a whole file; a missing file is an error that names it.
+# Return the folder that an environment variable names; the Makefile sets the defaults.
+proc env_folder {name who} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "$who: $name is not set; run through make, whose Makefile sets it"
+        exit 2
+    }
+    return $::env($name)
+}
+
 proc read_text {path} {
     if {![file readable $path]} {
         error "cannot read $path"

@@ -3,11 +3,8 @@
 source [file join $root tools lib files.tcl]
 
 # kit and environment for ngspice; the shell's PDK may name another kit
-if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-    set ::env(PDK_ROOT) /opt/pdk
-}
 set ::env(PDK) ihp-sg13g2
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+set kit [file join [env_folder PDK_ROOT tests] ihp-sg13g2 libs.tech ngspice]
 
 # lines that void a run, as ngspice prints them
 set run_error {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|Could not find include file|[Uu]nknown subckt}
