@@ -33,8 +33,7 @@ puts "  running startup with a RES that never settles"
 set run [bench_run startup startup_short -fake [file join $cases startup_short.spice]]
 refused $run "startup, RES 50 mV low" {settle_us ready_us}
 set run [bench_run startup startup_drift -fake [file join $cases startup_drift.spice]]
-refused $run "startup, RES out of the window at the end" {settle_us ready_us} \
-    -miss "cross=last takes the last crossing either way, so a RES that leaves the window and stays out reads as settled"
+refused $run "startup, RES out of the window at the end" {settle_us ready_us}
 
 # run nodes that leave the rails: the furthest beyond VSS or VDD, whichever node and side
 #   GC 250 mV below VSS, PG 100 mV above VDD: rail_mv = 250

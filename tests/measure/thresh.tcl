@@ -23,8 +23,7 @@ refused $run "thresh, no crossing at code 41" {trip4_ua}
 # run a comparator of the wrong polarity: CMP falls as the pin current rises
 puts "  running thresh with an inverted comparator"
 set run [bench_run thresh thresh_inverted -fake [file join $cases thresh_inverted.spice]]
-refused $run "thresh, CMP falling with current" {trip1_ua trip2_ua trip3_ua trip4_ua trip5_ua trip6_ua trip7_ua} \
-    -miss "cross=1 takes a falling CMP as a trip; rise=1 would refuse the wrong polarity"
+refused $run "thresh, CMP falling with current" {trip1_ua trip2_ua trip3_ua trip4_ua trip5_ua trip6_ua trip7_ua}
 
 # run without the analog netlist
 puts "  running thresh with a missing netlist"
