@@ -59,12 +59,20 @@ layout-png: build/gds/sense_core.gds
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# one cell's own bench
+# one cell's own bench at tt, ss_cold or ff_hot: process, resistor and capacitor corner,
+# temperature, VDD and VDDL, as the sign-off's corners
+CORNER_tt      := tt typ 27 3.3 1.2
+CORNER_ss_cold := ss wcs -40 3.0 1.08
+CORNER_ff_hot  := ff bcs 105 3.6 1.32
 cell: all
-	@mkdir -p build/cells/$(CELL)
-	cp $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit build/cells/$(CELL)/
-	echo 'set num_threads=1' >> build/cells/$(CELL)/.spiceinit
-	cd build/cells/$(CELL) && ngspice -b ../../../benches/cells/$(CELL).sp
+	@test -n "$(CORNER_$(CORNER))" || { echo "a cell bench runs at tt, ss_cold or ff_hot, not '$(CORNER)'"; exit 2; }
+	@mkdir -p build/cells/$(CELL)_$(CORNER)
+	cp $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit build/cells/$(CELL)_$(CORNER)/
+	echo 'set num_threads=1' >> build/cells/$(CELL)_$(CORNER)/.spiceinit
+	set -- $(CORNER_$(CORNER)); printf '%s\n' "* $(CORNER)" ".lib cornerMOShv.lib mos_$$1" \
+	  ".lib cornerMOSlv.lib mos_$$1" ".lib cornerRES.lib res_$$2" ".lib cornerCAP.lib cap_$$2" \
+	  ".temp $$3" ".param vdd=$$4 vddl=$$5" > build/cells/$(CELL)_$(CORNER)/corner.spice
+	cd build/cells/$(CELL)_$(CORNER) && ngspice -b ../../../benches/cells/$(CELL).sp
 
 # one conversion at the typical corner
 convert: all

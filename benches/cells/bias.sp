@@ -1,9 +1,6 @@
 bias: bias voltages, IDREF and enable
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
+.include corner.spice
 .include ../../build/netlist/bias.spice
-.param vdd=3.3
-.temp 27
 .option method=gear reltol=1e-4 gmin=1e-15 itl1=500 rshunt=1e12
 
 * IBIAS through a bench PMOS mirror with real compliance; ENH rises at 1 us and falls at 30 us

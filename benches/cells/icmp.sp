@@ -1,10 +1,8 @@
 icmp: trip offset and decision time at the lowest and highest thresholds
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
+.include corner.spice
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/icmp.spice
-.param vdd=3.3 idac=109.375n delta=11n
-.temp 27
+.param idac=109.375n delta=11n
 .option method=gear reltol=1e-4 gmin=1e-15 itl1=500 rshunt=1e12
 
 * bias from the bias cell, IBIAS through a bench PMOS mirror

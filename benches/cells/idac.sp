@@ -1,12 +1,8 @@
 idac cell bench
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+.include corner.spice
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/idac.spice
 
-.param vdd=3.3
-.temp 27
 .option method=gear reltol=1e-4 itl1=1000
 
 vdd vdd 0 {vdd}

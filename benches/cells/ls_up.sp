@@ -1,11 +1,7 @@
 ls_up: levels, delay and the missing-VDDL case
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
+.include corner.spice
 .include ../../build/netlist/ls_up.spice
 .include ../../build/netlist/ls_dn.spice
-.param vdd=3.3 vddl=1.2
-.temp 27
 .option method=gear reltol=1e-4
 
 * supplies ramp up; VDDL comes late in the first case and never in the second

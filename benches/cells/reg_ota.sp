@@ -1,9 +1,6 @@
 reg_ota standalone bench
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3 vref=1.4 rstrap=1.21meg cload=100p
+.include corner.spice
+.param vref=1.4 rstrap=1.21meg cload=100p
 
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/reg_ota.spice

@@ -1,10 +1,6 @@
 sense_core cell bench
 * set the corner here: MOS section, temperature and supply together
-.lib cornerMOShv.lib mos_tt
-.temp 27
-.param vdd=3.3
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+.include corner.spice
 .param vref=1.4 cload=1p
 .csparam vref={vref}
 .option method=gear reltol=1e-4

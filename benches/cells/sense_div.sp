@@ -1,10 +1,8 @@
 sense_div: ratio and input headroom
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
+.include corner.spice
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/sense_div.spice
-.param vdd=3.3 isr=1u
-.temp 27
+.param isr=1u
 
 * bias from the bias cell, IBIAS from a bench PMOS mirror
 vdd vdd 0 {vdd}
