@@ -26,6 +26,7 @@ ccmpl cmpl 0 5f
 * solution, where a fresh operating point needs gmin stepping and takes three times as long.
 let worst = 0
 let offset_mv = 0
+let ibias_v = 0
 foreach r 30100 45300 69800 107000 174000 301000 549000 1210000
   let nominal = $r
   let low = $r * 0.99
@@ -44,11 +45,15 @@ foreach r 30100 45300 69800 107000 174000 301000 549000 1210000
   * offset at the 107 kOhm strap, signed, for the mismatch samples
   if nominal eq 107000
     let offset_mv = (v(res)[1] - v(vref)[1]) * 1000
+    let ibias_v = v(ibias)[1]
   end
 end
 let err_abs_mv = worst * 1000
 echo "err_abs_mv = $&err_abs_mv"
 echo "offset_mv = $&offset_mv"
+
+* IBIAS pin voltage, the compliance a bias source must give
+echo "ibias_v = $&ibias_v"
 
 * disabled: VREF must see no DC load
 alter vena dc = 0
