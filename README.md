@@ -24,48 +24,6 @@ any resistor in the signal path.
                |-- CODE[2:0], DONE
 ```
 
-## Pins
-
-| pin | direction | level | function |
-|---|---|---|---|
-| VDD | supply | 3.0 to 3.6 V | analog supply, sg13_hv devices |
-| VDDL | supply | 1.08 to 1.32 V | logic supply |
-| VSS | ground | 0 V | |
-| EN | input | VDDL | high starts a conversion, low resets and powers the analog down |
-| CLK | input | VDDL | 1 MHz |
-| VREF | input | 1.386 to 1.414 V | reference, gate load only |
-| IBIAS | input | 1 uA into the pin | bias current |
-| RES | output | V(RES) = VREF | the strap, 30.1 kOhm to 1.21 MOhm, with 1 to 100 pF |
-| CODE[2:0] | output | VDDL | strap code, valid while DONE is high |
-| DONE | output | VDDL | high from the end of a conversion until EN falls |
-
-| strap (kOhm, E96) | 1210 | 549 | 301 | 174 | 107 | 69.8 | 45.3 | 30.1 |
-|---|---|---|---|---|---|---|---|---|
-| CODE | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-
-Keep EN low until VDD, VDDL and CLK are up. Every ls_up holds the analog off while VDDL is
-missing, but with VDD missing CMPL is stuck and a conversion would return a wrong code.
-
-## The drawn core
-
-sense_core is drawn by layout/sense_core.py with the kit's PCells, placed by arithmetic. The nine
-8/10 units sit in a 3 x 3 array with the replica at the centre, so the eight pass units and the
-replica share a centroid in both axes, inside one ring of sixteen dummies (gate, source and drain
-at VDD) in one n-well at VDD with a tie between every two rows. Every unit is drawn alike, with the
-same orientation, contacts and metal; only the Via2 that takes its drain to the RES or the X row
-differs. PG runs on one gate line a row, joined by a Metal4 spine. Below the array sit the tail,
-the sense pair as two 4/2 fingers each in A B B A in its own well at TAIL, the cascode as four
-fingers in its own well at X, the NMOS mirror in A B B A, the enable devices and GC's capacitor.
-
-![sense_core layout](doc/sense_core_layout.png)
-
-The layout is 84.6 x 98.4 um; lvs gives an area of 8324.6 um2 (sense_core.area_um2). It is clean
-in the kit's KLayout DRC deck and matches its schematic in Magic and netgen, and every bench of
-signoff/mitre_strap.toml simulates its extracted netlist (Magic, capacitance only). Magic's
-extraction has no n-well junction, so the benches add the kit's n-well junction capacitance for the cascode's
-well on X by hand (listed as sense_core_well). `make test` reads the GDS and checks the matching
-itself: the replica's channel centre on the pass centroid within 5 nm, and every unit alike.
-
 ## Results
 
 <!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->
@@ -133,6 +91,49 @@ PASS in 13 s; the whole run took 41.1 min on 8 cores, against the specification'
 46.4 s of wall time, median 29.5 s, with eight runs side by side (the 192 runs' log times in that
 run). The flow bench, which had hung in ABC in two earlier runs, passed there (setup 598.67 ns,
 hold 0.11 ns, 0 violations); the results block above comes from that run.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply, sg13_hv devices |
+| VDDL | supply | 1.08 to 1.32 V | logic supply |
+| VSS | ground | 0 V | |
+| EN | input | VDDL | high starts a conversion, low resets and powers the analog down |
+| CLK | input | VDDL | 1 MHz |
+| VREF | input | 1.386 to 1.414 V | reference, gate load only |
+| IBIAS | input | 1 uA into the pin | bias current |
+| RES | output | V(RES) = VREF | the strap, 30.1 kOhm to 1.21 MOhm, with 1 to 100 pF |
+| CODE[2:0] | output | VDDL | strap code, valid while DONE is high |
+| DONE | output | VDDL | high from the end of a conversion until EN falls |
+
+| strap (kOhm, E96) | 1210 | 549 | 301 | 174 | 107 | 69.8 | 45.3 | 30.1 |
+|---|---|---|---|---|---|---|---|---|
+| CODE | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+
+Keep EN low until VDD, VDDL and CLK are up. Every ls_up holds the analog off while VDDL is
+missing, but with VDD missing CMPL is stuck and a conversion would return a wrong code.
+
+## The drawn core
+
+sense_core is drawn by layout/sense_core.py with the kit's PCells, placed by arithmetic. The nine
+8/10 units sit in a 3 x 3 array with the replica at the centre, so the eight pass units and the
+replica share a centroid in both axes, inside one ring of sixteen dummies (gate, source and drain
+at VDD) in one n-well at VDD with a tie between every two rows. Every unit is drawn alike, with the
+same orientation, contacts and metal; only the Via2 that takes its drain to the RES or the X row
+differs. PG runs on one gate line a row, joined by a Metal4 spine. Below the array sit the tail,
+the sense pair as two 4/2 fingers each in A B B A in its own well at TAIL, the cascode as four
+fingers in its own well at X, the NMOS mirror in A B B A, the enable devices and GC's capacitor.
+
+![sense_core layout](doc/sense_core_layout.png)
+
+The layout is 84.6 x 98.4 um; lvs gives an area of 8324.6 um2 (sense_core.area_um2). It is clean
+in the kit's KLayout DRC deck and matches its schematic in Magic and netgen, and every bench of
+signoff/mitre_strap.toml simulates its extracted netlist (Magic, capacitance only). Magic's
+extraction has no n-well junction, so the benches add the kit's n-well junction capacitance for the cascode's
+well on X by hand (listed as sense_core_well). `make test` reads the GDS and checks the matching
+itself: the replica's channel centre on the pass centroid within 5 nm, and every unit alike.
+
 
 ## Set-up
 
