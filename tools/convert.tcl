@@ -45,10 +45,7 @@ foreach {lib section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.l
 puts $deck ".temp 27"
 
 # simulator options, as the sign-off configuration sets them
-set fd [open [file join $root signoff mitre_strap.toml] r]
-set config [read $fd]
-close $fd
-if {![regexp -line {^options\s*=\s*"([^"]*)"} $config -> options]} {
+if {![regexp -line {^options\s*=\s*"([^"]*)"} [read_text [file join $root signoff mitre_strap.toml]] -> options]} {
     puts stderr "convert: no \[spice\] options in signoff/mitre_strap.toml"
     exit 2
 }
@@ -56,9 +53,7 @@ puts $deck ".option $options"
 foreach netlist [lsort [glob [file join $root build netlist *.spice]]] {
     puts $deck ".include $netlist"
 }
-set fd [open [file join $root benches conv.sp] r]
-set bench [read $fd]
-close $fd
+set bench [read_text [file join $root benches conv.sp]]
 set bench [string map [list {$ROOT} $root] $bench]
 regsub -line {^\.param vref=.*$} $bench ".param vref=1.4 rstrap=$strap cload=$cload" bench
 regsub {^[^\n]*\n} $bench "" bench
@@ -66,16 +61,14 @@ puts $deck $bench
 close $deck
 
 # simulate and report
-puts "convert: strap [format %.0f $strap] ohm, $cload on RES, typical corner"
+puts "convert: strap [format %.0f $strap] ohm, $cload on RES, typical corner, every block schematic (the sense core's schematic, not its extracted layout)"
 set start [clock milliseconds]
 cd $run
 if {[catch {exec ngspice -b run.sp > run.log 2>@1} message] && ![file exists [file join $run run.log]]} {
     puts stderr "convert: ngspice failed: $message"
     exit 1
 }
-set fd [open run.log r]
-set log [read $fd]
-close $fd
+set log [read_text run.log]
 set figures {}
 foreach name {code expected t_done_us ok} {
     if {![regexp -line "^$name = (\[-0-9.eE+\]+)\$" $log -> value]} {
