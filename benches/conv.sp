@@ -1,6 +1,7 @@
 conv: whole circuit, one strap a run, logic by d_cosim
 .param vref=1.4 rstrap=107000 cload=100p
 .param vdd=3.3 vddl=1.2
+.param tclk=1u
 
 * expected code from the strap: geometric midpoints between neighbouring E96 values
 .param expected = {rstrap < 36.93k ? 7 : rstrap < 56.23k ? 6 : rstrap < 86.42k ? 5 : rstrap < 136.4k ? 4 : rstrap < 228.9k ? 3 : rstrap < 406.5k ? 2 : rstrap < 815.1k ? 1 : 0}

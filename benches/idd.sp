@@ -1,6 +1,7 @@
 idd: supply currents, whole circuit with its logic, 30.1 kOhm strap
 .param vref=1.4 rstrap=30100 cload=100p
 .param vdd=3.3 vddl=1.2
+.param tclk=1u
 .csparam rstrap_c = {rstrap}
 
 .include $ROOT/netlist/strap_analog.spice

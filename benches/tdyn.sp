@@ -1,7 +1,10 @@
-tdyn: decisions in time, each threshold stepped from the previous code at the strap bounds
+tdyn: decisions in time, each threshold stepped down from the one above at the strap bounds
 .param vref=1.4 rstrap=100000 cload=100p
 .param vdd=3.3 vddl=1.2
+.param step=3 tclk=0.952u
 .csparam vddl_c = {vddl}
+.csparam step_c = {step}
+.csparam tclk_c = {tclk}
 .csparam vref_c = {vref}
 
 .include $ROOT/netlist/strap_analog.spice
@@ -48,14 +51,18 @@ let codes = vector(8)
 compose codes values 0 7 14 24 41 65 100 152
 compose below values 0 1.1921 2.6274 4.7921 8.2898 13.4806 20.6651 31.8416
 compose above values 0 2.4743 4.5130 7.8070 12.6955 19.4615 29.9871 45.1301
+
+* decide STEP clocks of the fast CLK after the step, as the sequencer samples CMPL
+let t_decide = 1e-6 + step_c * tclk_c
+let t_stop = t_decide + 0.35e-6
 let wrong = 0
 let slowest = 0
-let i = 1
-while i lt 8
-  * DAC steps from the previous threshold code; the first code is applied from the start
-  let from = codes[i - 1]
-  if i eq 1
-    let from = codes[1]
+let i = 7
+while i gt 0
+  * step the DAC down from the threshold above; threshold 7's code is applied from the start
+  let from = codes[i]
+  if i lt 7
+    let from = codes[i + 1]
   end
   let to = codes[i]
   let bit = 0
@@ -68,7 +75,7 @@ while i lt 8
   end
   let side = 0
   while side lt 2
-    * strap for the bound current: below must read 0 three clocks after the step, above 1
+    * set the strap for the bound current: below must read 0 at the decision, above 1
     if side eq 0
       let ipin = below[i] * 1e-6
     else
@@ -77,26 +84,28 @@ while i lt 8
     let r = vref_c / ipin
     alterparam rstrap = $&r
     reset
-    tran 20n 4.2u
-    meas tran cmpl_at find v(cmpl) at=3.95u
+    tran 20n $&t_stop
+    meas tran cmpl_at find v(cmpl) at=$&t_decide
     let got = cmpl_at gt (vddl_c / 2)
     if got ne side
       let wrong = wrong + 1
       echo "threshold $&i, pin $&ipin A: CMPL $&cmpl_at V at the decision, wrong"
     end
-    if (side eq 0) and (i ne 1)
+
+    * time the rise above the threshold, the side that flips after a step
+    if (side eq 1) and (i ne 7)
       let half = vddl_c / 2
-      meas tran t_cross when v(cmpl) = half fall=last
-      let t_dec = (t_cross - 1e-6) * 1e6
-      echo "threshold $&i below: CMPL falls $&t_dec us after the step"
-      if t_dec gt slowest
-        let slowest = t_dec
+      meas tran t_cross when v(cmpl) = half rise=last
+      let rise_us = (t_cross - 1e-6) * 1e6
+      echo "threshold $&i above: CMPL rises $&rise_us us after the step"
+      if rise_us gt slowest
+        let slowest = rise_us
       end
     end
     setplot const
     let side = side + 1
   end
-  let i = i + 1
+  let i = i - 1
 end
 let tdyn_ok = wrong eq 0
 echo "decide_us = $&slowest"

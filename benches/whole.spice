@@ -1,8 +1,9 @@
 * whole circuit: strap_analog and strap_ctrl on Icarus, with the bench's CLK and EN
 * the including deck defines the model ctrl, since only a deck's own text gets $ROOT
 
+* the including deck sets the CLK period, tclk
 * clock and enable, 2 ns edges through 1 kOhm; EN rises at 2.2 us
-vclk clk_s 0 pulse(0 {vddl} 0.5u 2n 2n 0.498u 1u)
+vclk clk_s 0 pulse(0 {vddl} {tclk / 2} 2n 2n {tclk / 2 - 2n} {tclk})
 rclk clk_s clk 1k
 ven en_s 0 pwl(0 0 2.2u 0 2.202u {vddl})
 ren en_s en 1k

@@ -2,9 +2,10 @@
 `timescale 1ns / 1ps
 
 module strap_ctrl #(
-    // the first decision reads CMPL WAIT + 3 clocks after ENA, after RES is ready at ss cold
-    parameter int WAIT = 52,
-    parameter int STEP = 5
+    // Clocks from ENA to the first sample of CMPL. It must cover the start-up bench's ready_us
+    // at its worst point (ss_cold, 3.0 V, VREF 1.386 V, 100 pF) with CLK 5 % fast.
+    parameter int WAIT = 24,
+    parameter int STEP = 3
 ) (
     input  logic       clk,
     input  logic       en,
@@ -14,6 +15,8 @@ module strap_ctrl #(
     output logic [7:0] dac,
     output logic [2:0] code
 );
+
+  localparam int COUNT_BITS = $clog2((WAIT > STEP ? WAIT : STEP) + 1);
 
   // threshold codes, nearest the log midpoints of neighbouring scaled strap currents
   function automatic logic [7:0] threshold(input logic [2:0] index);
@@ -31,17 +34,20 @@ module strap_ctrl #(
 
   typedef enum logic [1:0] {
     IDLE,
-    SETTLE,
-    COMPARE,
+    SEARCH,
     FINISHED
   } state_t;
 
-  state_t      state;
-  logic [1:0]  en_sync;
-  logic [1:0]  cmp_sync;
-  logic [5:0]  count;
-  logic [2:0]  index;
-  logic        run;
+  state_t                state;
+  logic [1:0]            en_sync;
+  logic [1:0]            cmp_sync;
+  logic [COUNT_BITS-1:0] count;
+  logic [2:0]            index;
+  logic                  sampled;
+  logic [2:0]            sampled_index;
+  logic                  deciding;
+  logic [2:0]            deciding_index;
+  logic                  run;
 
   // release EN through two flops; EN low clears them at once
   always_ff @(posedge clk or negedge en) begin
@@ -56,51 +62,63 @@ module strap_ctrl #(
     else cmp_sync <= {cmp_sync[0], cmpl};
   end
 
-  // sequence: settle with the first code applied, then one threshold every STEP clocks
+  // Tag the edge on which cmp_sync[0] takes a threshold's decision. The tag and its threshold
+  // travel beside the synchroniser, so the decision is acted on two edges later while the DAC
+  // has already moved to the next code.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      deciding       <= 1'b0;
+      deciding_index <= '0;
+    end else begin
+      deciding       <= sampled;
+      deciding_index <= sampled_index;
+    end
+  end
+
+  // search down from threshold 7, one threshold every STEP clocks
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
       state <= IDLE;
       count <= '0;
       index <= '0;
+      sampled <= 1'b0;
+      sampled_index <= '0;
       ena   <= 1'b0;
       done  <= 1'b0;
       dac   <= '0;
       code  <= '0;
     end else begin
+      sampled <= 1'b0;
       case (state)
         IDLE: begin
           if (run) begin
-            state <= SETTLE;
+            state <= SEARCH;
             ena   <= 1'b1;
-            dac   <= threshold(3'd1);
-            index <= 3'd1;
-            count <= 6'(WAIT - 1);
+            dac   <= threshold(3'd7);
+            index <= 3'd7;
+            count <= COUNT_BITS'(WAIT - 1);
           end
         end
 
-        SETTLE: begin
-          if (count == 0) begin
-            state <= COMPARE;
-            count <= 6'(STEP - 1);
-          end else begin
-            count <= count - 1'b1;
-          end
-        end
-
-        // cmp_sync[1] here holds CMPL as sampled STEP - 2 edges after the DAC moved
-        COMPARE: begin
-          if (count != 0) begin
-            count <= count - 1'b1;
-          end else if (!cmp_sync[1] || index == 3'd7) begin
+        SEARCH: begin
+          // act on the decision sampled two edges ago: CMPL high stops at that threshold,
+          // and threshold 1 low gives code 0
+          if (deciding && (cmp_sync[1] || deciding_index == 3'd1)) begin
             state <= FINISHED;
-            code  <= cmp_sync[1] ? index : index - 1'b1;
+            code  <= cmp_sync[1] ? deciding_index : 3'd0;
             done  <= 1'b1;
             ena   <= 1'b0;
             dac   <= '0;
-          end else begin
-            index <= index + 1'b1;
-            dac   <= threshold(index + 1'b1);
-            count <= 6'(STEP - 1);
+          end else if (count != 0) begin
+            count <= count - 1'b1;
+
+          // sample this threshold and move the DAC on; threshold 1's code stays to the stop
+          end else if (index != 3'd0) begin
+            sampled       <= 1'b1;
+            sampled_index <= index;
+            index         <= index - 1'b1;
+            if (index != 3'd1) dac <= threshold(index - 1'b1);
+            count <= COUNT_BITS'(STEP - 1);
           end
         end
 

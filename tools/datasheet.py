@@ -381,14 +381,23 @@ def write(args):
     md.append("## Timing\n")
     md.append(f"EN to DONE: {t_least:.1f} to {t_most:.1f} us over every strap, VREF end, load and corner "
               f"(row convert_time, {run}, {TRANSISTORS}).\n")
+    first_done = 5 + wait
+    last_done = 5 + wait + 6 * step
     md.append(f"Sequence (rtl/strap_ctrl.sv, WAIT = {wait}, STEP = {step}, 1 MHz): EN is released "
-              "through two flops; then ENA rises with the first threshold code on the DAC, and "
-              f"the analog starts; the first decision comes {wait + step} clocks after ENA rises, on "
-              f"CMPL as sampled {wait + step - 2} clocks after ENA (two synchroniser flops behind), and "
-              f"every {step} clocks the next threshold code is applied, until the comparator "
-              "says the pin current is below the threshold or the seventh is passed. At the stop "
-              "CODE is set, DONE rises, ENA falls (the analog powers down) and the DAC returns to 0. "
-              "CODE and DONE hold until EN falls; EN low clears every flop at once.\n")
+              "through two flops, and on the third CLK edge after EN rises ENA rises with threshold "
+              "7's code on the DAC and the analog starts. The search steps down from threshold 7 to "
+              f"threshold 1. Threshold 7 is sampled {wait} clocks after ENA rises and each lower "
+              f"threshold {step} clocks after the one above it. CMPL is taken into the first "
+              "synchroniser flop on the same edge that moves the DAC to the next code, so each "
+              f"comparison has {step} full clocks to settle, and the result is acted on two edges "
+              "later. The first threshold that reads CMPL high gives its own index as CODE, and "
+              "CODE is 0 when threshold 1 reads low. At the stop DONE rises, ENA falls (the analog "
+              "powers down) and the DAC returns to 0. CODE and DONE hold until EN falls, and EN low "
+              "clears every flop at once. For CODE c from 1 to 7, DONE rises on CLK edge "
+              f"5 + WAIT + (7 - c) STEP after EN, edge {first_done} for code 7 and edge {last_done} "
+              "for codes 1 and 0, so EN to DONE is at most that many clock periods. Before EN rises "
+              "again it must stay low for at least 10 us, the time that row reenable holds it low "
+              "shortly after a DONE.\n")
 
     md.append("## Supply currents\n")
     md.append("| state | VDD | VDDL | run |\n|---|---|---|---|")

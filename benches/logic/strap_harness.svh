@@ -7,7 +7,9 @@
   logic       clk = 1'b0;
   logic       clk_run = 1'b1;
   logic       en = EN_AT_START;
-  logic       cmpl;
+  logic       cmpl, model_cmpl;
+  logic       cmpl_forced = 1'b0;
+  logic       cmpl_level = 1'b0;
   logic       ena, done;
   logic [7:0] dac;
   logic [2:0] code;
@@ -15,6 +17,9 @@
   real        vref = 1.4;
 
   strap_ctrl dut (.clk(clk), .en(en), .cmpl(cmpl), .ena(ena), .done(done), .dac(dac), .code(code));
-  strap_model model (.ena(ena), .dac(dac), .r_strap(r_strap), .vref(vref), .cmpl(cmpl));
+  strap_model model (.ena(ena), .dac(dac), .r_strap(r_strap), .vref(vref), .cmpl(model_cmpl));
+
+  // a bench may set CMPL itself in place of the model
+  assign cmpl = cmpl_forced ? cmpl_level : model_cmpl;
 
   always #(PERIOD_NS / 2.0) if (clk_run) clk = ~clk;

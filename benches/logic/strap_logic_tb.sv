@@ -20,18 +20,49 @@ module strap_logic_tb;
   real scales[3] = '{0.99, 1.0, 1.01};
   real vrefs[2] = '{1.386, 1.414};
 
-  // threshold codes in order, and the DAC codes a conversion applied
-  logic [7:0] thresholds[7] = '{8'd7, 8'd14, 8'd24, 8'd41, 8'd65, 8'd100, 8'd152};
-  logic [7:0] steps[16];
-  int step_count = 0;
+  // the sequencer's own timing
+  int wait_clocks;
+  int step_clocks;
+  initial begin
+    wait_clocks = dut.WAIT;
+    step_clocks = dut.STEP;
+  end
 
-  always @(posedge en) step_count = 0;
+  // threshold codes by index, and the DAC codes a conversion applied with the edge of each,
+  // edges counted from the rise of EN
+  logic [7:0] thresholds[8] = '{8'd0, 8'd7, 8'd14, 8'd24, 8'd41, 8'd65, 8'd100, 8'd152};
+  logic [7:0] steps[16];
+  int step_edges[16];
+  int step_count = 0;
+  int edge_count = 0;
+  int done_count = -1;
+
+  always @(posedge en) begin
+    step_count = 0;
+    edge_count = 0;
+    done_count = -1;
+  end
+  always @(posedge clk) edge_count++;
+  always @(posedge done) done_count = edge_count;
   always @(dac) begin
     if (dac != 8'd0) begin
-      if (step_count < 16) steps[step_count] = dac;
+      if (step_count < 16) begin
+        steps[step_count] = dac;
+        step_edges[step_count] = edge_count;
+      end
       step_count++;
     end
   end
+
+  // Edge after EN on which threshold i's decision is sampled, and the DAC moves on.
+  function automatic int sample_edge(input int i);
+    return 3 + wait_clocks + (7 - i) * step_clocks;
+  endfunction
+
+  // Edge after EN on which DONE rises for code want: two edges after the last sample.
+  function automatic int done_edge(input logic [2:0] want);
+    return sample_edge(want == 3'd0 ? 1 : int'(want)) + 2;
+  endfunction
 
   function automatic logic [2:0] code_of(input int index);
     return 3'(7 - index);
@@ -75,12 +106,13 @@ module strap_logic_tb;
   task automatic finish(input string what, input logic [2:0] want, input realtime t_start);
     realtime t_done;
     logic [2:0] held;
-    int expected_count;
+    int expected_count, last, index, edge_want, done_at;
     logic same;
     string expected_text, seen_text;
     string broken;
 
     wait_done(t_done);
+    done_at = done_count;
     check({what, ": DONE rose"}, t_done >= 0.0, "DONE within 150 us", outputs());
     if (t_done < 0.0) begin
       en = 1'b0;
@@ -90,17 +122,24 @@ module strap_logic_tb;
     #1;
     $display("  %s: code %0d, DONE %0.3f us after EN", what, code, (t_done - t_start) / 1000.0);
 
-    // the DAC steps through the thresholds up to the first one above the strap
-    expected_count = (want == 3'd7) ? 7 : want + 1;
+    // the DAC from threshold 7 down to the one below the deciding threshold, each on its edge
+    last = (want <= 3'd1) ? 1 : want - 1;
+    expected_count = 8 - last;
     same = step_count == expected_count;
     expected_text = "DAC";
-    for (int i = 0; i < expected_count; i++) expected_text = {expected_text, $sformatf(" %0d", thresholds[i])};
     seen_text = "DAC";
-    for (int i = 0; i < step_count && i < 16; i++) begin
-      seen_text = {seen_text, $sformatf(" %0d", steps[i])};
-      if (i < expected_count && steps[i] !== thresholds[i]) same = 1'b0;
+    for (int i = 0; i < expected_count; i++) begin
+      index = 7 - i;
+      edge_want = (index == 7) ? 3 : sample_edge(index + 1);
+      expected_text = {expected_text, $sformatf(" %0d@%0d", thresholds[index], edge_want)};
+      if (i < step_count && i < 16 && (steps[i] !== thresholds[index] || step_edges[i] != edge_want))
+        same = 1'b0;
     end
+    for (int i = 0; i < step_count && i < 16; i++)
+      seen_text = {seen_text, $sformatf(" %0d@%0d", steps[i], step_edges[i])};
     check({what, ": thresholds applied"}, same, expected_text, seen_text);
+    check({what, ": DONE edge"}, done_at == done_edge(want),
+          $sformatf("DONE on edge %0d after EN", done_edge(want)), $sformatf("edge %0d", done_at));
     check({what, ": code"}, code === want, $sformatf("code %0d", want), $sformatf("code %0d", code));
     check({what, ": EN to DONE"}, (t_done - t_start) <= DONE_LIMIT_NS,
           "at most 100.0 us", $sformatf("%0.3f us", (t_done - t_start) / 1000.0));
@@ -136,10 +175,10 @@ module strap_logic_tb;
     #200 en = 1'b1;
     t_en = $realtime;
 
-    // the analog on with the first threshold from the third edge
+    // the analog on with threshold 7 from the third edge
     repeat (6) @(posedge clk);
-    #1 check({what, ": analog on in the wait"}, ena === 1'b1 && dac === 8'd7 && done === 1'b0,
-             "ena 1 dac 7 done 0", outputs());
+    #1 check({what, ": analog on in the wait"}, ena === 1'b1 && dac === 8'd152 && done === 1'b0,
+             "ena 1 dac 152 done 0", outputs());
     finish(what, want, t_en);
   endtask
 
@@ -166,6 +205,23 @@ module strap_logic_tb;
     finish({"conversion after EN fell ", where}, want, t_start);
   endtask
 
+  // One conversion with CMPL forced low but for 400 ns about edge number at (after EN); the
+  // code must be want.
+  task automatic pulse(input string what, input int at, input logic [2:0] want);
+    realtime t_en;
+    cases++;
+    cmpl_level = 1'b0;
+    cmpl_forced = 1'b1;
+    @(negedge clk);
+    #200 en = 1'b1;
+    t_en = $realtime;
+    wait (edge_count == at - 1);
+    #800 cmpl_level = 1'b1;
+    #400 cmpl_level = 1'b0;
+    finish(what, want, t_en);
+    cmpl_forced = 1'b0;
+  endtask
+
   initial begin
     realtime t_start;
 
@@ -184,18 +240,25 @@ module strap_logic_tb;
       end
     end
 
+    // CMPL high over one edge alone: a threshold's sample edge gives its code, the edge
+    // before it gives none
+    for (int i = 7; i >= 1; i--) begin
+      pulse($sformatf("CMPL high over threshold %0d's sample edge", i), sample_edge(i), 3'(i));
+      pulse($sformatf("CMPL high over the edge before threshold %0d's sample", i), sample_edge(i) - 1, 3'd0);
+    end
+
     // EN falls while the analog settles, then a whole conversion on the same strap
-    interrupt("in the wait", 45300.0, 20, 45300.0, 3'd6);
+    interrupt("in the wait", 45300.0, 3 + wait_clocks / 2, 45300.0, 3'd6);
 
     // EN falls between two thresholds, the strap changes, then a whole conversion
-    interrupt("past threshold 2", 30100.0, 67, 301000.0, 3'd2);
+    interrupt("past threshold 5", 1210000.0, sample_edge(5) + 1, 301000.0, 3'd2);
 
     // CLK stops mid-conversion, then EN falls: the analog goes off without an edge
     cases++;
     r_strap = 174000.0;
     @(negedge clk);
     #200 en = 1'b1;
-    repeat (40) @(posedge clk);
+    repeat (sample_edge(6) + 1) @(posedge clk);
     #100 clk_run = 1'b0;
     #2000 en = 1'b0;
     #1 check_cleared("EN low with CLK stopped clears");

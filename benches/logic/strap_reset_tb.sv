@@ -64,10 +64,10 @@ module strap_reset_tb;
     fall("EN falls in the wait");
     repeat (3) @(posedge clk);
 
-    // EN falls between thresholds
-    r_strap = 30100.0;
+    // EN falls between thresholds 6 and 5
+    r_strap = 1210000.0;
     rise("conversion");
-    repeat (70) @(posedge clk);
+    repeat (dut.WAIT + dut.STEP + 2) @(posedge clk);
     fall("EN falls between thresholds");
     repeat (3) @(posedge clk);
 

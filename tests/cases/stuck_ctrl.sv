@@ -11,14 +11,14 @@ module strap_ctrl_stuck (
     output logic [2:0] code
 );
 
-  // enable the analog and hold the first threshold code; DONE never rises
+  // enable the analog and hold threshold 7's code; DONE never rises
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
       ena  <= 1'b0;
       dac  <= '0;
     end else begin
       ena  <= 1'b1;
-      dac  <= 8'd7;
+      dac  <= 8'd152;
     end
   end
 

@@ -73,8 +73,12 @@ result "margins from the goals" [string match "*trip1 11.2, trip2 12.2*trip7 17.
 result "area of the drawn core" [string match "*Drawn sense core: 8324.6 um2*" $text]
 result "WAIT from the RTL" [regexp {WAIT = (\d+), STEP = (\d+)} $text -> wait step]
 if {[info exists step]} {
-    result "first decision WAIT + STEP clocks after ENA, on CMPL of WAIT + STEP - 2" [string match \
-        "*first decision comes [expr {$wait + $step}] clocks after ENA rises, on CMPL as sampled [expr {$wait + $step - 2}] clocks after ENA*" $text]
+    result "threshold 7 sampled WAIT clocks after ENA, each lower one STEP later" [string match \
+        "*steps down from threshold 7 to threshold 1. Threshold 7 is sampled $wait clocks after ENA rises and each lower threshold $step clocks after the one above it.*" $text]
+    result "each comparison settles for STEP clocks" [string match "*comparison has $step full clocks to settle*" $text]
+    result "DONE on edge 5 + WAIT for code 7 and 5 + WAIT + 6 STEP for codes 1 and 0" [string match \
+        "*edge [expr {5 + $wait}] for code 7 and edge [expr {5 + $wait + 6 * $step}] for codes 1 and 0*" $text]
+    result "the minimum EN-low time" [string match "*stay low for at least 10 us*" $text]
 }
 result "rows named in the datasheet's table" [expr {[string match "*| convert_time | EN to DONE*" $text] && [string match "*| model_agree | model against*" $text]}]
 result "the model's own trip is the model's, not against transistors" [string match "*| model_trip1 | the model's trip*| met | model: parameters from transistor block runs*" $text]

@@ -69,8 +69,9 @@ set counts [bench_counts ideal $typed $rtl $ideal]
 count_is "sequencer, ideal model" $counts failures 0
 count_is "sequencer, ideal model" $counts x_outputs 0
 
-# the planted fault stops at threshold 6: the six 30.1 kOhm cases lose code 7 and code 152,
-# the six 45.3 kOhm cases and the one after EN fell in the wait lose code 152 (19)
+# the planted fault never decides threshold 1: the six 549 kOhm cases read 0 and stop one step
+# early (12), the seven 1210 kOhm conversions stop early (7), and of the cases with CMPL high
+# over one edge, the one at threshold 1 reads 0 early (2) and the seven that read 0 stop early (7)
 set copy [file join $work logic fault]
 file delete -force $copy
 file mkdir [file join $copy rtl]
@@ -79,7 +80,7 @@ if {[catch {exec patch -d $copy -p1 -i [file join $root tests faults last_thresh
     result "last_threshold patch applies" 0 "($message)"
 } else {
     set counts [bench_counts fault $typed [file join $copy rtl strap_ctrl.sv] $ideal]
-    count_is "sequencer stopping at threshold 6" $counts failures 19
+    count_is "sequencer that never decides threshold 1" $counts failures 28
 }
 
 # the DAC left out of the asynchronous clear: unknown from EN's fall after power-up until
