@@ -287,3 +287,26 @@ run of fa34ea5 give up to 1.894 V at ss_cold with 1 pF at 1.21 MOhm, above VREF 
 VDD when ENH falls couples the step through Cc (about 25 pF, through Rz) into RES, which then
 decays through the strap. No row bounds RES after DONE. Fix: not made; a change of the
 power-down sequence needs the plan reviewed first (signoff/pending, powerdown_res).
+
+## strap_ctrl: first decision before RES is ready at WAIT = 24
+With the search stepped down from threshold 7 and WAIT = 24, the logic bench at tt failed three
+checks on one case (30.1 kOhm x 1.01, VREF 1.386 V read code 6, DONE three edges late). The model,
+fed by the tt block runs, has RES ready 63.5 us after ENA at 30.1 kOhm and 38.6 us at 1.21 MOhm,
+so threshold 7 is read 24 us after ENA with V(RES) at about 74 % of its value, and the load's
+charging current (about 4 uA into 100 pF) nearly makes up the rest. Cause: the start-up of the
+first cut of reg_ota, not the sequence. With WAIT = 60 set in a copy of the RTL, the same bench on
+the same block runs gave no failure, and conv at tt (30.1, 107 and 1210 kOhm, 100 pF, both VREF
+ends) was right at either WAIT. Fix: none in the logic. WAIT stays 24 until the faster start-up is
+measured, and is then set from its ready time.
+
+## logic bench: CMPL could not be forced past the model
+A bench case that holds CMPL low except over one clock edge, to pin down the sampling edge, did not
+elaborate in Icarus: a variable driven by the model's output port cannot also be forced. The
+harness now takes the model's output on its own net and selects CMPL from it or from a level that
+a bench sets.
+
+## reen: the second conversion stopped at once
+The re-enable bench stops at the first DONE, moves EN's source and resumes. In a small trial deck
+of this method the stop condition was still true on resume, so the run paused again at once. The bench now deletes the
+first stop and sets a second one that also needs the time to be past EN's second rise.
+
