@@ -2,8 +2,10 @@
 `timescale 1ns / 1ps
 
 module strap_ctrl #(
-    // Clocks from ENA to the first sample of CMPL. It must cover the start-up bench's ready_us
-    // at its worst point (ss_cold, 3.0 V, VREF 1.386 V, 100 pF) with CLK 5 % fast.
+    // Clocks from ENA to the first sample of CMPL, set from the start-up bench's ready_us at its
+    // worst point (ss_cold, 3.0 V, VREF 1.386 V, 30.1 kOhm and 1.21 MOhm, 100 pF) with CLK 5 %
+    // fast. 24 is the target of the faster start-up; the first cut of reg_ota is ready only 44 to
+    // 68 us after ENA.
     parameter int WAIT = 24,
     parameter int STEP = 3
 ) (

@@ -96,6 +96,23 @@ if {[string first $cleared $text] < 0} {
     count_is "sequencer without the DAC clear" $counts x_outputs 9
 }
 
+# CMPL sampled one clock after the DAC moves, as a sequencer without the pipelined decision
+# would: every conversion stops two edges early, and the slow comparator of the ideal model
+# reads low where it should read high; the bench must fail
+set early [file join $work logic early_ctrl.sv]
+set counting "            count <= count - 1'b1;\n"
+set tagged "            sampled       <= 1'b1;\n            sampled_index <= index;\n            index         <= index - 1'b1;\n"
+if {[string first $counting $text] < 0 || [string first $tagged $text] < 0} {
+    result "sampling edge found in the sequencer" 0
+} else {
+    set moved [string map [list $tagged "            index         <= index - 1'b1;\n"] $text]
+    set moved [string map [list $counting "$counting            if (count == 2 && index != 3'd0) begin\n              sampled       <= 1'b1;\n              sampled_index <= index;\n            end\n"] $moved]
+    write_text $early $moved
+    set counts [bench_counts early $typed $early $ideal]
+    set good [expr {![string match "error:*" $counts] && [dict get $counts failures] > 0}]
+    result "sequencer sampling one clock after the DAC moves fails" $good "(got $counts)"
+}
+
 # the model with the typed-in parameters
 set model [file join $root model strap_model.sv]
 set counts [bench_counts model $typed $rtl $model]
