@@ -69,8 +69,9 @@ set counts [bench_counts ideal $typed $rtl $ideal]
 count_is "sequencer, ideal model" $counts failures 0
 count_is "sequencer, ideal model" $counts x_outputs 0
 
-# the planted fault stops at threshold 6: the six 30.1 kOhm cases lose code 7 and code 152,
-# the six 45.3 kOhm cases and the one after EN fell in the wait lose code 152 (19)
+# the planted fault never decides threshold 1: the six 549 kOhm cases read 0 and stop one step
+# early (12), the seven 1210 kOhm conversions stop early (7), and of the cases with CMPL high
+# over one edge, the one at threshold 1 reads 0 early (2) and the seven that read 0 stop early (7)
 set copy [file join $work logic fault]
 file delete -force $copy
 file mkdir [file join $copy rtl]
@@ -79,7 +80,7 @@ if {[catch {exec patch -d $copy -p1 -i [file join $root tests faults last_thresh
     result "last_threshold patch applies" 0 "($message)"
 } else {
     set counts [bench_counts fault $typed [file join $copy rtl strap_ctrl.sv] $ideal]
-    count_is "sequencer stopping at threshold 6" $counts failures 19
+    count_is "sequencer that never decides threshold 1" $counts failures 28
 }
 
 # the DAC left out of the asynchronous clear: unknown from EN's fall after power-up until
@@ -93,6 +94,23 @@ if {[string first $cleared $text] < 0} {
     write_text $unreset [string map [list $cleared "done  <= 1'b0;\n"] $text]
     set counts [bench_counts unreset $typed $unreset $ideal]
     count_is "sequencer without the DAC clear" $counts x_outputs 9
+}
+
+# CMPL sampled one clock after the DAC moves, as a sequencer without the pipelined decision
+# would: every conversion stops two edges early, and the slow comparator of the ideal model
+# reads low where it should read high; the bench must fail
+set early [file join $work logic early_ctrl.sv]
+set counting "            count <= count - 1'b1;\n"
+set tagged "            sampled       <= 1'b1;\n            sampled_index <= index;\n            index         <= index - 1'b1;\n"
+if {[string first $counting $text] < 0 || [string first $tagged $text] < 0} {
+    result "sampling edge found in the sequencer" 0
+} else {
+    set moved [string map [list $tagged "            index         <= index - 1'b1;\n"] $text]
+    set moved [string map [list $counting "$counting            if (count == 2 && index != 3'd0) begin\n              sampled       <= 1'b1;\n              sampled_index <= index;\n            end\n"] $moved]
+    write_text $early $moved
+    set counts [bench_counts early $typed $early $ideal]
+    set good [expr {![string match "error:*" $counts] && [dict get $counts failures] > 0}]
+    result "sequencer sampling one clock after the DAC moves fails" $good "(got $counts)"
 }
 
 # the model with the typed-in parameters
