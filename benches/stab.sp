@@ -5,10 +5,10 @@ stab: regulation loop and replica sense loop, loop gain and phase margin
 .include $ROOT/netlist/strap_analog.spice
 .include $ROOT/benches/fixture.spice
 
-* logic through a gate's resistance: enabled, DAC at the first threshold code
+* logic through a gate's resistance: enabled, DAC at the wait's code (152)
 vena ena_s 0 {vddl}
 rena ena_s ena 2k
-.include $ROOT/benches/code7.spice
+.include $ROOT/benches/wait_code.spice
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate: the kit's n-well junction

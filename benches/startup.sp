@@ -1,4 +1,4 @@
-startup: RES from EN and back off, regulator + sense + load, DAC at the first threshold code
+startup: RES from EN and back off, regulator + sense + load, DAC at the wait's code (152)
 .param vref=1.4 rstrap=1210000 cload=100p
 .param vdd=3.3 vddl=1.2
 .csparam rstrap_c = {rstrap}
@@ -7,10 +7,10 @@ startup: RES from EN and back off, regulator + sense + load, DAC at the first th
 .include $ROOT/netlist/strap_analog.spice
 .include $ROOT/benches/fixture.spice
 
-* ENA rises at 2 us and falls at 102 us with a gate's edge and resistance; dac = 7 throughout
+* ENA rises at 2 us and falls at 102 us with a gate's edge and resistance; dac = 152 throughout
 vena ena_s 0 pwl(0 0 2u 0 2.001u {vddl} 102u {vddl} 102.001u 0)
 rena ena_s ena 2k
-.include $ROOT/benches/code7.spice
+.include $ROOT/benches/wait_code.spice
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate: the kit's n-well junction

@@ -4,10 +4,10 @@ model block reg: V(RES) - VREF at every nominal strap, whole analog loading the 
 .include $ROOT/netlist/strap_analog.spice
 .include $ROOT/benches/fixture.spice
 
-* logic through a gate's resistance: enabled, DAC at the first threshold code
+* logic through a gate's resistance: enabled, DAC at the wait's code (152)
 vena ena_s 0 {vddl}
 rena ena_s ena 2k
-.include $ROOT/benches/code7.spice
+.include $ROOT/benches/wait_code.spice
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the drawn cascode's well at X: the kit's n-well junction capacitance (the extraction has none)

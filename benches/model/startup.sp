@@ -5,10 +5,10 @@ model block startup: the rise of RES from ENA to ready, 30.1 kOhm and 1.21 MOhm 
 .include $ROOT/netlist/strap_analog.spice
 .include $ROOT/benches/fixture.spice
 
-* ENA rises at 2 us with a gate's edge and resistance; DAC at the first threshold code
+* ENA rises at 2 us with a gate's edge and resistance; DAC at the wait's code (152)
 vena ena_s 0 pwl(0 0 2u 0 2.001u {vddl})
 rena ena_s ena 2k
-.include $ROOT/benches/code7.spice
+.include $ROOT/benches/wait_code.spice
 xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 
 * the drawn cascode's well at X: the kit's n-well junction capacitance (the extraction has none)
