@@ -21,7 +21,7 @@ set_input_delay -clock clk -max [expr {0.4 * $clk_period}] $inputs
 set_input_delay -clock clk -min 0 $inputs
 
 # Outputs. CODE and DONE go to the user's registers on CLK, DAC and ENA to the level shifters,
-# which the sequence reads three clocks later. The user keeps 40 % of the period for its
+# whose effect the sequence samples STEP clocks later. The user keeps 40 % of the period for its
 # logic and setup; -min 0 is a hold time of zero at the user's register.
 set outputs [get_ports {ena done dac[*] code[*]}]
 set_output_delay -clock clk -max [expr {0.4 * $clk_period}] $outputs

@@ -32,7 +32,7 @@ set blocks {
     sense_core {sense "replica ratio from 1.1 to 48 uA; stab for the sense loop; startup for the rails of X, GC and ISR"}
     sense_div  {sense "the 2:1 divider inside the sensed ratio"}
     idac       {thresh "the seven threshold codes against the sensed current"}
-    icmp       {thresh "static trips; tdyn for the decision three clocks after a DAC step"}
+    icmp       {thresh "static trips; tdyn for the decision STEP clocks of a 5 % fast CLK after each DAC step down"}
     ls_up      {tdyn "DAC bits stepped at VDDL; startup for ENA to ENH"}
     ls_dn      {tdyn "CMPL read at VDDL"}
 }

@@ -151,7 +151,7 @@ proc mismatch_markdown {summary corners} {
     if {[dict get $goal window] > [dict get $goal bound]} { set window "**$window**" }
     append md "| goal (worst of each) | [figure [dict get $goal systematic]] ([dict get $goal sys_corner]) | [figure [dict get $goal sigma]] ([dict get $goal sigma_corner]) | $window |\n"
 
-    append md "\n## Decisions in time\n\nSamples of tdyn in which every decision three clocks after a DAC step was right, and the\n"
+    append md "\n## Decisions in time\n\nSamples of tdyn in which every decision STEP clocks of a 5 % fast CLK after a DAC step was right, and the\n"
     append md "slowest fall of CMPL after a step over those samples.\n\n"
     append md "| corner | right | slowest decision (us) |\n|---|---|---|\n"
     dict for {corner row} [dict get $summary tdyn] {
