@@ -143,6 +143,14 @@ fails "summary at a corner with no runs" {mismatch_summary $spec {tt ff_hot} 3 $
 set spec [mismatch_case garbledcsv {write_text [file join $spec values.csv] "row,where,value,unit,netlist\ntrip1,tt,abc,uA,schematic\n"}]
 fails "summary with a garbled value" {mismatch_summary $spec {tt ss_cold} 3 $limits} "*not a number*"
 
+# crossings: a row that names its corners runs at those alone
+puts "  crossings rows with their own corners"
+set named [row_corners "\[\[spec\]\]\nname = \"convert\"\ncorners = \[\"ss_hot_3v0\", \"ff_hot_wcs\"\]\n\[\[spec\]\]\nname = \"trip1\"\n"]
+result "convert runs at ff_hot_wcs" [row_applies $named convert ff_hot_wcs]
+result "convert does not run at tt_cold" [expr {![row_applies $named convert tt_cold]}]
+result "trip1, which names no corner, runs at tt_cold" [row_applies $named trip1 tt_cold]
+result "a row naming no corner in its list is refused" [catch {row_corners "\[\[spec\]\]\nname = \"x\"\ncorners = \[\]\n"}]
+
 # crossings: signoff's verdict lines, and rows equal to the sign-off's own
 puts "  crossings rows"
 set verdicts [row_verdicts [read_text [file join $cases crossings_verdicts.log]]]

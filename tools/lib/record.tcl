@@ -52,6 +52,27 @@ proc toml_section {text section} {
     return $table
 }
 
+# Return the corners that each row of a configuration names, as a dict of row and corner list;
+# a row without corners is not in it.
+proc row_corners {text} {
+    set named [dict create]
+    foreach row [toml_tables $text spec] {
+        if {[dict exists $row corners]} {
+            set corners [regexp -all -inline {[A-Za-z_]\w*} [dict get $row corners]]
+            if {[llength $corners] == 0} {
+                error "row [dict get $row name]: corners names none"
+            }
+            dict set named [dict get $row name] $corners
+        }
+    }
+    return $named
+}
+
+# True where a row runs at a corner: it names none, or names this one.
+proc row_applies {named row corner} {
+    expr {![dict exists $named $row] || $corner in [dict get $named $row]}
+}
+
 # Compare the rows of a configuration with the rows of its sources (the locked limits and the
 # project's configuration): each must exist there under its name with the same figure and
 # bounds. Returns a list of differences, empty when every row is the source's own.
