@@ -23,6 +23,7 @@ cload res 0 {cload}
 ccmpl cmpl 0 5f
 
 .save v(res) v(vref) v(ena) v(xana.enh) v(vdd) v(xana.pg) v(xana.isr) v(xana.xcore.x) v(xana.xcore.gc)
++ v(xana.xreg.tail)
 
 .control
 tran 20n 122u
@@ -61,7 +62,7 @@ end
 
 * furthest any core node goes below VSS or above VDD, start-up and power-down alike
 let rail = 0
-foreach node res xana.pg xana.isr xana.xcore.x xana.xcore.gc
+foreach node res xana.pg xana.isr xana.xcore.x xana.xcore.gc xana.xreg.tail
   let below = -vecmin(v($node))
   let above = vecmax(v($node) - v(vdd))
   if below gt rail
@@ -73,6 +74,20 @@ foreach node res xana.pg xana.isr xana.xcore.x xana.xcore.gc
 end
 let rail_mv = rail * 1000
 echo "rail_mv = $&rail_mv"
+
+* highest RES above VREF after ENA falls
+meas tran kick max err from=102e-6 to=122e-6
+let pd_mv = kick * 1000
+echo "pd_mv = $&pd_mv"
+
+* last time RES came down through 50 mV after ENA fell; no figure unless it ends below
+let high = v(res) gt 0.05
+meas tran h_end find high at=122e-6
+meas tran t_high when high = 0.5 fall=last from=102e-6
+if h_end lt 0.5
+  let pd_low_us = (t_high - t_off - 1e-9) * 1e6
+  echo "pd_low_us = $&pd_low_us"
+end
 
 * RES and ENA against time, for the datasheet's start-up curve (make datasheet)
 set wr_singlescale

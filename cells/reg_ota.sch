@@ -13,13 +13,13 @@ C {opin.sym} 0 -260 0 0 {name=p5 lab=PG}
 C {ipin.sym} 0 -240 0 0 {name=p6 lab=VBN}
 C {ipin.sym} 0 -220 0 0 {name=p7 lab=VBNC}
 C {ipin.sym} 0 -200 0 0 {name=p8 lab=ENH}
-T {pair 2/10: 20 um2 for 2.2 mV sigma, I/gm 0.19 V a side, tail node 0.3 V} 160 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN1 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pair 5/20 at 0.5 uA a side: gm1 4.2 uS at tt, so Rz can stay short; VGS low enough for the tail to keep 0.13 V of saturation at ss cold, VREF 1.386 V} 160 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN1 l=20u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=NM}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=RES}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN2 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN2 l=20u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=PG}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VR}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=TAIL}
@@ -35,28 +35,45 @@ C {lab_pin.sym} 420 -210 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 380 -180 0 0 {name=l14 lab=NM}
 C {lab_pin.sym} 420 -150 0 1 {name=l15 lab=PG}
 C {lab_pin.sym} 420 -180 0 1 {name=l16 lab=VDD}
-T {tail 3 x unit from VBN: 3 uA, no cascode room at VREF 1.386 V} 160 120 0 0 0.2 0.2 {}
+T {tail one VBN unit, 1 uA: its VDSAT is set by VBN, so only a lower pair VGS buys headroom; no cascode room at VREF 1.386 V} 160 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT1 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 220 230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MT2 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l21 lab=TAIL}
-C {lab_pin.sym} 380 200 0 0 {name=l22 lab=VBN}
-C {lab_pin.sym} 420 230 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MT3 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l25 lab=TAIL}
-C {lab_pin.sym} 580 200 0 0 {name=l26 lab=VBN}
-C {lab_pin.sym} 620 230 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 620 200 0 1 {name=l28 lab=VSS}
-T {Cc 25 pF: slew 0.12 V/us at 3 uA} 960 -280 0 0 0.2 0.2 {}
-T {Rz 200k rsil: LHP zero near the pass pole at 1.2 uA, TC follows 1/gm} 760 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 840 -180 0 0 {name=RZ w=0.5u l=14571u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 -210 0 1 {name=l29 lab=PG}
-C {lab_pin.sym} 840 -150 0 1 {name=l30 lab=NZ}
-C {sg13g2_pr/cap_cmim.sym} 1000 -180 0 0 {name=CC model=cap_cmim w=129u l=129u m=1 spiceprefix=X}
+T {Cc 22 pF: gm1/Cc below the pass pole at 1.21 MOhm and 100 pF} 960 -280 0 0 0.2 0.2 {}
+T {Rz 145k rsil in ten segments as drawn, so benches see its distributed capacitance; gm1 Rz 0.59 at tt, below 0.8 at every corner, so the loop crosses at gm1/Cc and not on the PG pole} 760 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 240 -560 0 0 {name=RZ1 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 -590 0 1 {name=l301 lab=PG}
+C {lab_pin.sym} 240 -530 0 1 {name=l302 lab=Z1}
+C {sg13g2_pr/rsil.sym} 310 -560 0 0 {name=RZ2 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 310 -590 0 1 {name=l303 lab=Z1}
+C {lab_pin.sym} 310 -530 0 1 {name=l304 lab=Z2}
+C {sg13g2_pr/rsil.sym} 380 -560 0 0 {name=RZ3 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 380 -590 0 1 {name=l305 lab=Z2}
+C {lab_pin.sym} 380 -530 0 1 {name=l306 lab=Z3}
+C {sg13g2_pr/rsil.sym} 450 -560 0 0 {name=RZ4 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 -590 0 1 {name=l307 lab=Z3}
+C {lab_pin.sym} 450 -530 0 1 {name=l308 lab=Z4}
+C {sg13g2_pr/rsil.sym} 520 -560 0 0 {name=RZ5 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 -590 0 1 {name=l309 lab=Z4}
+C {lab_pin.sym} 520 -530 0 1 {name=l310 lab=Z5}
+C {sg13g2_pr/rsil.sym} 590 -560 0 0 {name=RZ6 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 590 -590 0 1 {name=l311 lab=Z5}
+C {lab_pin.sym} 590 -530 0 1 {name=l312 lab=Z6}
+C {sg13g2_pr/rsil.sym} 660 -560 0 0 {name=RZ7 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -590 0 1 {name=l313 lab=Z6}
+C {lab_pin.sym} 660 -530 0 1 {name=l314 lab=Z7}
+C {sg13g2_pr/rsil.sym} 730 -560 0 0 {name=RZ8 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 730 -590 0 1 {name=l315 lab=Z7}
+C {lab_pin.sym} 730 -530 0 1 {name=l316 lab=Z8}
+C {sg13g2_pr/rsil.sym} 800 -560 0 0 {name=RZ9 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -590 0 1 {name=l317 lab=Z8}
+C {lab_pin.sym} 800 -530 0 1 {name=l318 lab=Z9}
+C {sg13g2_pr/rsil.sym} 870 -560 0 0 {name=RZ10 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 870 -590 0 1 {name=l319 lab=Z9}
+C {lab_pin.sym} 870 -530 0 1 {name=l320 lab=NZ}
+C {sg13g2_pr/cap_cmim.sym} 1000 -180 0 0 {name=CC model=cap_cmim w=121u l=121u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -210 0 1 {name=l31 lab=NZ}
 C {lab_pin.sym} 1000 -150 0 1 {name=l32 lab=RES}
 T {soft start: RSS stays on VREF and the switches sit at CSS, so enabling moves no switched charge through the VREF pin; while off RSS carries no current; switches 1/0.5, some kOhm against 668k} 800 -80 0 0 0.2 0.2 {}
@@ -88,6 +105,17 @@ C {lab_pin.sym} 860 170 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l50 lab=ENH}
 C {lab_pin.sym} 860 230 0 1 {name=l51 lab=PG}
 C {lab_pin.sym} 860 200 0 1 {name=l52 lab=VDD}
+T {power-down: RES and TAIL to VSS on ENHB, so the PG step through Cc never lifts RES; MPDR 0.5/2 leaks pA at ff hot with 1.4 V across it} 800 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 580 0 0 {name=MPDR l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 550 0 1 {name=l341 lab=RES}
+C {lab_pin.sym} 820 580 0 0 {name=l342 lab=ENHB}
+C {lab_pin.sym} 860 610 0 1 {name=l343 lab=VSS}
+C {lab_pin.sym} 860 580 0 1 {name=l344 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 580 0 0 {name=MPDT l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 550 0 1 {name=l345 lab=TAIL}
+C {lab_pin.sym} 1020 580 0 0 {name=l346 lab=ENHB}
+C {lab_pin.sym} 1060 610 0 1 {name=l347 lab=VSS}
+C {lab_pin.sym} 1060 580 0 1 {name=l348 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=MIP l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1020 200 0 0 {name=l54 lab=ENH}
