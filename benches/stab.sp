@@ -26,6 +26,31 @@ iprb 0 xana.xcore.x dc 0 ac 0
 
 .control
 
+* operating point of the regulator's amplifier
+op
+let gm1 = @n.xana.xreg.xmn1.nsg13_hv_nmos[gm]
+* Rz is drawn as ten rsil segments
+let rz = @n.xana.xreg.xrz1.nr1[r_ac] + @n.xana.xreg.xrz2.nr1[r_ac] + @n.xana.xreg.xrz3.nr1[r_ac]
+let rz = rz + @n.xana.xreg.xrz4.nr1[r_ac] + @n.xana.xreg.xrz5.nr1[r_ac] + @n.xana.xreg.xrz6.nr1[r_ac]
+let rz = rz + @n.xana.xreg.xrz7.nr1[r_ac] + @n.xana.xreg.xrz8.nr1[r_ac] + @n.xana.xreg.xrz9.nr1[r_ac]
+let rz = rz + @n.xana.xreg.xrz10.nr1[r_ac]
+let gm1_us = gm1 * 1e6
+let rz_kohm = rz / 1000
+let gm1_rz = gm1 * rz
+echo "gm1_us = $&gm1_us"
+echo "rz_kohm = $&rz_kohm"
+echo "gm1_rz = $&gm1_rz"
+
+* saturation margin, VDS - VDSAT, of the tail and the mirror's output side
+let tail_sat_mv = (v(xana.xreg.tail) - @n.xana.xreg.xmt1.nsg13_hv_nmos[vdss]) * 1000
+let mirror_sat_mv = (v(vdd) - v(xana.pg) - @n.xana.xreg.xmp4.nsg13_hv_pmos[vdss]) * 1000
+echo "tail_sat_mv = $&tail_sat_mv"
+echo "mirror_sat_mv = $&mirror_sat_mv"
+
+* the RES pull-down's leakage while the reader is on
+let pd_leak_na = @n.xana.xreg.xmpdr.nsg13_hv_nmos[ids] * 1e9
+echo "pd_leak_na = $&pd_leak_na"
+
 * regulation loop: drive VR and take T = H / (1 - H), H = v(RES) / v(VR)
 * This holds while the OTA answers v(VR) - v(RES) alone: its two inputs must have the same gm
 * and its tail must reject their common mode. It neglects the OTA's common-mode gain and the

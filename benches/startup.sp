@@ -83,8 +83,8 @@ echo "pd_mv = $&pd_mv"
 * last time RES came down through 50 mV after ENA fell; no figure unless it ends below
 let high = v(res) gt 0.05
 meas tran h_end find high at=122e-6
-meas tran t_high when high = 0.5 fall=last from=102e-6
 if h_end lt 0.5
+  meas tran t_high when high = 0.5 fall=last from=102e-6
   let pd_low_us = (t_high - t_off - 1e-9) * 1e6
   echo "pd_low_us = $&pd_low_us"
 end

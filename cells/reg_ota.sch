@@ -99,8 +99,8 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l45 lab=VR}
 C {lab_pin.sym} 1480 0 0 0 {name=l46 lab=ENHB}
 C {lab_pin.sym} 1520 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l48 lab=VSS}
-T {disable: PG to VDD, minimum inverter for ENHB} 800 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 200 0 0 {name=MPU l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {disable: PG to VDD through a weak MPU 0.5/2, so PG rises slower than MPDR pulls RES down and the step through Cc never lifts RES; minimum inverter for ENHB} 800 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 200 0 0 {name=MPU l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 170 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l50 lab=ENH}
 C {lab_pin.sym} 860 230 0 1 {name=l51 lab=PG}

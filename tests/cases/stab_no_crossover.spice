@@ -14,6 +14,9 @@ xcore VSS RES stab_core a=0.5 fp1=10k fp2=3.4641016meg polarity=1
 rcmpl CMPL VSS 1meg
 rbias IBIAS VSS 500k
 
+* PG for the mirror's operating point
+vpg PG VSS 2
+
 .ends strap_analog
 
 * RES = T (VR - RES) with T = a / ((1 + s / 2 pi fp1) (1 + s / 2 pi fp2))
@@ -35,6 +38,22 @@ c2 n2 VSS {1 / (6.2831853 * fp2 * 10k)}
 
 * drive RES without loss
 eout RES VSS n2 VSS 1
+* give the bench the amplifier devices whose operating point it prints, off the loop
+vop op VSS 1.2
+xmn1 op op tail VSS sg13_hv_nmos w=5u l=20u ng=1 m=1
+xmt1 tail op VSS VSS sg13_hv_nmos w=4u l=20u ng=1 m=1
+xmp4 VSS op op op sg13_hv_pmos w=4u l=20u ng=1 m=1
+xmpdr op VSS VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+xrz1 op VSS VSS rsil w=0.5u l=100u m=1 b=0
+xrz2 op VSS VSS rsil w=0.5u l=100u m=1 b=0
+xrz3 op VSS VSS rsil w=0.5u l=100u m=1 b=0
+xrz4 op VSS VSS rsil w=0.5u l=100u m=1 b=0
+xrz5 op VSS VSS rsil w=0.5u l=100u m=1 b=0
+xrz6 op VSS VSS rsil w=0.5u l=100u m=1 b=0
+xrz7 op VSS VSS rsil w=0.5u l=100u m=1 b=0
+xrz8 op VSS VSS rsil w=0.5u l=100u m=1 b=0
+xrz9 op VSS VSS rsil w=0.5u l=100u m=1 b=0
+xrz10 op VSS VSS rsil w=0.5u l=100u m=1 b=0
 .ends stab_reg
 
 * X = -T (XG - RES) with T = a / ((1 + s / 2 pi fp1) (1 + s / 2 pi fp2))

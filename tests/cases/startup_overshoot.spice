@@ -18,6 +18,7 @@ rcmpl CMPL VSS 1meg
 rpg PG VDD 1meg
 risr ISR VSS 1meg
 xcore VSS startup_core
+xreg VSS startup_reg
 
 .ends strap_analog
 
@@ -25,3 +26,8 @@ xcore VSS startup_core
 rx X VSS 1meg
 rgc GC VSS 1meg
 .ends startup_core
+
+* the regulator amplifier's tail, inside the rails
+.subckt startup_reg VSS
+rtail TAIL VSS 1meg
+.ends startup_reg

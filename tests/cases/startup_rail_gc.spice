@@ -18,6 +18,7 @@ rcmpl CMPL VSS 1meg
 bpg PG VSS v = v(VDD) + pwl(v(elapsed), 0, 0, 10, 0, 10.5, 0.1, 11.5, 0.1, 12, 0, 1000, 0)
 bisr ISR VSS v = 0.5
 xcore VSS elapsed startup_core
+xreg VSS startup_reg
 
 .ends strap_analog
 
@@ -26,3 +27,8 @@ xcore VSS elapsed startup_core
 bx X VSS v = 1 - pwl(v(elapsed), 0, 0, 20, 0, 20.5, 0.1, 21.5, 0.1, 22, 0, 1000, 0)
 bgc GC VSS v = 0.6 - pwl(v(elapsed), 0, 0, 20, 0, 20.5, 0.85, 21.5, 0.85, 22, 0, 1000, 0)
 .ends startup_core
+
+* the regulator amplifier's tail, inside the rails
+.subckt startup_reg VSS
+rtail TAIL VSS 1meg
+.ends startup_reg

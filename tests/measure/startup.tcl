@@ -41,7 +41,8 @@ refused $run "startup, RES out of the window at the end" {settle_us ready_us} \
 #   PG 250 mV above VDD, X 100 mV below VSS:  rail_mv = 250
 #   ISR 180 mV below VSS, X 50 mV below VSS:  rail_mv = 180
 #   RES 120 mV below VSS, the rest inside:    rail_mv = 120
-foreach {case want} {gc 250 pg 250 isr 180 res 120} {
+#   TAIL 150 mV below VSS, RES 120 mV below:  rail_mv = 150
+foreach {case want} {gc 250 pg 250 isr 180 res 120 tail 150} {
     puts "  running startup with [string toupper $case] furthest beyond a rail"
     set run [bench_run startup startup_rail_$case -fake [file join $cases startup_rail_$case.spice]]
     known $run "startup, [string toupper $case] beyond a rail" rail_mv $want 0.5
@@ -50,10 +51,25 @@ puts "  running startup with nodes inside the rails"
 set run [bench_run startup startup_rail_none -fake [file join $cases startup_rise.spice]]
 known $run "startup, every node inside the rails" rail_mv 0 0.01
 
+# run a power-down: RES steps to VREF + 30 mV as ENA falls and then falls to VSS with a 2 us
+# time constant, counted from ENA's crossing at 102.0005 us (the bench counts from 102.001 us)
+#   pd_mv     = 30
+#   pd_low_us = 2 ln(1430 / 50) - 0.0005 = 6.706
+puts "  running startup with a power-down kick"
+set run [bench_run startup startup_powerdown -fake [file join $cases startup_powerdown.spice]]
+known $run "startup, 30 mV kick at power-down" pd_mv 30.0 0.05
+known $run "startup, RES below 50 mV after power-down" pd_low_us 6.706 0.05
+
+# run a power-down whose RES stays at 100 mV: no time below 50 mV
+puts "  running startup with RES held at 100 mV after power-down"
+set run [bench_run startup startup_pd_held -fake [file join $cases startup_pd_held.spice]]
+known $run "startup, 30 mV kick before a held RES" pd_mv 30.0 0.05
+refused $run "startup, RES held above 50 mV after power-down" {pd_low_us}
+
 # run without the analog netlist, and without the core nodes
 puts "  running startup with a missing netlist"
 set run [bench_run startup startup_missing -fake [file join $cases no_such_netlist.spice]]
-refused $run "startup, missing netlist" {peak_mv settle_us ready_us rail_mv}
+refused $run "startup, missing netlist" {peak_mv settle_us ready_us rail_mv pd_mv pd_low_us}
 puts "  running startup with no core nodes"
 set run [bench_run startup startup_no_core -fake [file join $cases startup_no_core.spice]]
 refused $run "startup, core nodes missing" {rail_mv}

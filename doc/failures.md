@@ -283,7 +283,42 @@ CI run of 4f7084a (signoff sim ... sense and thresh --corner tt).
 ## reg_ota: RES kicked up at power-down
 The datasheet's start-up curve showed RES above VREF after ENA falls; the startup runs of the CI
 run of fa34ea5 give up to 1.894 V at ss_cold with 1 pF at 1.21 MOhm, above VREF + 14 mV for
-12.9 us. Cause (read from reg_ota's netlist, not yet shown by a run): the pull-up that takes PG to
-VDD when ENH falls couples the step through Cc (about 25 pF, through Rz) into RES, which then
-decays through the strap. No row bounds RES after DONE. Fix: not made; a change of the
-power-down sequence needs the plan reviewed first (signoff/pending, powerdown_res).
+12.9 us. Cause: the pull-up that takes PG to VDD when ENH falls couples the step through Cc into
+RES, which then decays through the strap. Fix: ENHB now turns on MPDR (RES to VSS, 0.5/2) and
+MPDT (TAIL to VSS), and MPU is 0.5/2 in place of 2/0.5, so PG rises slower than RES is pulled
+down. With MPDR alone and the old MPU, RES still rose 15.6 mV above VREF at tt, 30.1 kOhm and
+1 pF, where PG has the longest way to VDD (signoff sim startup at tt, schematic). The startup bench
+now prints pd_mv (highest V(RES) - VREF after ENA falls, bounded by the row powerdown_res) and
+pd_low_us (time until RES stays below 50 mV). MPDR leaks 2.4 pA at ff_hot with VREF 1.414 V,
+against 1.2 nA allowed (0.1 % of the 1.21 MOhm strap current).
+
+## reg_ota: the loop crossed on the PG pole with Rz in segments
+With Rz (200 kOhm rsil) drawn as ten series segments, the regulation loop had 36.0 deg at
+ss_cold, 174 kOhm and 3 pF (a hand deck of the stab bench, sense core extracted). gm1 was
+7.81 uS and Rz 177.6 kOhm there, so gm1 Rz = 1.39: above the nulling zero the loop gain
+flattened above 1 and crossed 0 dB near 1.1 MHz, on the PG pole and on Rz's own distributed RC.
+Fix: a lower gm1 (pair 5/20 on one 1 uA tail unit, 4.2 uS at tt) with Rz 145 kOhm in ten
+segments and Cc 22 pF, so gm1 Rz is 0.57 to 0.75 over the corners and crossings and the loop
+crosses near gm1/Cc (19 to 31 kHz). The worst point of loop_pm_range is now 1.21 MOhm with
+100 pF at every corner: 56.6 deg at tt, 61.2 deg at ss_cold, 51.5 deg at ff_hot (signoff sim
+stab, schematic with the sense core extracted). A first try with pair 8/20 and Cc 25 pF held the
+margin too, but slowed the start-up more (settle 77 us at ss_cold, 30.1 kOhm, 100 pF).
+
+## reg_ota: tail out of saturation at ss_cold
+At ss_cold, 3.0 V and VREF 1.386 V the first cut's tail sat at VDS 0.245 V against VDSAT
+0.266 V. Cause: a VBN copy has the VDSAT of the bias unit whatever its width, and the 2/10 pair
+at 1.5 uA a side needed 1.14 V of VGS. Fix: the pair runs at 0.5 uA a side with a W/L of 0.25,
+so its VGS is 0.12 V lower and the tail has 0.13 V of saturation to spare there.
+
+## startup: time step too small with Rz in segments
+With Rz drawn as ten rsil segments, every startup run at tt stopped 6.7 ns after the ENA edge
+with "timestep too small" (trouble named at the X well junction), at the project's chgtol of
+1e-16; ss_cold and ff_hot ran. One lumped rsil ran, and so did 1e-15, 1e-17 and the default
+chgtol; adding 5 fF on each segment node did not help. The options now give chgtol = 1e-17, which
+is tighter than the value the extracted core needed at ff_hot.
+
+## startup: slower start-up with the lower gm1
+The second-cut compensation slews PG with 1 uA in place of up to 3 uA, so start-up got slower:
+settle 71.8 us and ready 87.3 us at tt, 30.1 kOhm and 1 pF, against 51.1 and 65.3 us in the
+first cut (startup by hand, same deck). The start-up slew path is to restore it; WAIT must be
+taken from the start-up after that change.
