@@ -41,7 +41,7 @@ C {lab_pin.sym} 220 170 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 220 230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l20 lab=VSS}
-T {Cc 22 pF: gm1/Cc below the pass pole at 1.21 MOhm and 100 pF} 960 -280 0 0 0.2 0.2 {}
+T {Cc 27 pF: gm1/Cc below the pass pole at 1.21 MOhm and 100 pF; 1 uA into 22 pF slewed RES into a 21 mV overshoot at ff hot, 100 pF} 960 -280 0 0 0.2 0.2 {}
 T {Rz 145k rsil in ten segments as drawn, so benches see its distributed capacitance; gm1 Rz 0.59 at tt, below 0.8 at every corner, so the loop crosses at gm1/Cc and not on the PG pole} 760 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 240 -560 0 0 {name=RZ1 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -590 0 1 {name=l301 lab=PG}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 800 -530 0 1 {name=l318 lab=Z9}
 C {sg13g2_pr/rsil.sym} 870 -560 0 0 {name=RZ10 w=0.5u l=1056u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 870 -590 0 1 {name=l319 lab=Z9}
 C {lab_pin.sym} 870 -530 0 1 {name=l320 lab=NZ}
-C {sg13g2_pr/cap_cmim.sym} 1000 -180 0 0 {name=CC model=cap_cmim w=121u l=121u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -180 0 0 {name=CC model=cap_cmim w=134u l=134u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -210 0 1 {name=l31 lab=NZ}
 C {lab_pin.sym} 1000 -150 0 1 {name=l32 lab=RES}
 T {soft start: RSS stays on VREF and the switches sit at CSS, so enabling moves no switched charge through the VREF pin; while off RSS carries no current; switches 1/0.5, some kOhm against 668k} 800 -80 0 0 0.2 0.2 {}
@@ -105,8 +105,8 @@ C {lab_pin.sym} 860 170 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l50 lab=ENH}
 C {lab_pin.sym} 860 230 0 1 {name=l51 lab=PG}
 C {lab_pin.sym} 860 200 0 1 {name=l52 lab=VDD}
-T {power-down: RES and TAIL to VSS on ENHB, so the PG step through Cc never lifts RES; MPDR 0.5/2 leaks pA at ff hot with 1.4 V across it} 800 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 580 0 0 {name=MPDR l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {power-down: RES and TAIL to VSS on ENHB, so the PG step through Cc never lifts RES; MPDR 1/1 discharges 27 + 100 pF in under 10 us and leaks pA at ff hot with 1.4 V across it} 800 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 580 0 0 {name=MPDR l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 550 0 1 {name=l341 lab=RES}
 C {lab_pin.sym} 820 580 0 0 {name=l342 lab=ENHB}
 C {lab_pin.sym} 860 610 0 1 {name=l343 lab=VSS}

@@ -298,11 +298,9 @@ ss_cold, 174 kOhm and 3 pF (a hand deck of the stab bench, sense core extracted)
 7.81 uS and Rz 177.6 kOhm there, so gm1 Rz = 1.39: above the nulling zero the loop gain
 flattened above 1 and crossed 0 dB near 1.1 MHz, on the PG pole and on Rz's own distributed RC.
 Fix: a lower gm1 (pair 5/20 on one 1 uA tail unit, 4.2 uS at tt) with Rz 145 kOhm in ten
-segments and Cc 22 pF, so gm1 Rz is 0.57 to 0.75 over the corners and crossings and the loop
-crosses near gm1/Cc (19 to 31 kHz). The worst point of loop_pm_range is now 1.21 MOhm with
-100 pF at every corner: 56.6 deg at tt, 61.2 deg at ss_cold, 51.5 deg at ff_hot (signoff sim
-stab, schematic with the sense core extracted). A first try with pair 8/20 and Cc 25 pF held the
-margin too, but slowed the start-up more (settle 77 us at ss_cold, 30.1 kOhm, 100 pF).
+segments and Cc 27 pF, so gm1 Rz is 0.57 to 0.75 over the corners and crossings and the loop
+crosses near gm1/Cc, at 15 to 31 kHz. A first try with pair 8/20 and Cc 25 pF held the margin
+too, but slowed the start-up more (settle 77 us at ss_cold, 30.1 kOhm, 100 pF).
 
 ## reg_ota: tail out of saturation at ss_cold
 At ss_cold, 3.0 V and VREF 1.386 V the first cut's tail sat at VDS 0.245 V against VDSAT
@@ -317,8 +315,13 @@ with "timestep too small" (trouble named at the X well junction), at the project
 chgtol; adding 5 fF on each segment node did not help. The options now give chgtol = 1e-17, which
 is tighter than the value the extracted core needed at ff_hot.
 
-## startup: slower start-up with the lower gm1
-The second-cut compensation slews PG with 1 uA in place of up to 3 uA, so start-up got slower:
-settle 71.8 us and ready 87.3 us at tt, 30.1 kOhm and 1 pF, against 51.1 and 65.3 us in the
-first cut (startup by hand, same deck). The start-up slew path is to restore it; WAIT must be
-taken from the start-up after that change.
+## startup: overshoot and a slow start with the lower gm1
+The second-cut amplifier slews PG with 1 uA in place of up to 3 uA. With Cc at 22 pF, RES came
+up slew-limited and reached VR still rising, and the loop (51 deg, 20 kHz at 1.21 MOhm and
+100 pF, ff_hot) let it overshoot by 21.5 mV, against the 14 mV of startup_peak (signoff sim
+startup at ff_hot, schematic). The overshoot follows the slew rate: 14.1 mV at 26 pF, 11.5 mV at
+28 pF (startup by hand at ff_hot), while the settling time at 30.1 kOhm grows with Cc. Cc is
+27 pF: peak 13.0 mV at ff_hot and settle 92.0 us at ss_cold, 30.1 kOhm and 1 pF, against
+51.1 us at tt in the first cut. Both limits are nearly used up, and at 30.1 kOhm RES is not yet
+within 3 mV when ENA falls, so ready_us has no value there. Not fixed here: the start-up slew path
+must take RES most of the way, and WAIT must be taken from the start-up after that change.
