@@ -284,13 +284,14 @@ CI run of 4f7084a (signoff sim ... sense and thresh --corner tt).
 The datasheet's start-up curve showed RES above VREF after ENA falls; the startup runs of the CI
 run of fa34ea5 give up to 1.894 V at ss_cold with 1 pF at 1.21 MOhm, above VREF + 14 mV for
 12.9 us. Cause: the pull-up that takes PG to VDD when ENH falls couples the step through Cc into
-RES, which then decays through the strap. Fix: ENHB now turns on MPDR (RES to VSS, 0.5/2) and
+RES, which then decays through the strap. Fix: ENHB now turns on MPDR (RES to VSS, 1/1) and
 MPDT (TAIL to VSS), and MPU is 0.5/2 in place of 2/0.5, so PG rises slower than RES is pulled
 down. With MPDR alone and the old MPU, RES still rose 15.6 mV above VREF at tt, 30.1 kOhm and
 1 pF, where PG has the longest way to VDD (signoff sim startup at tt, schematic). The startup bench
 now prints pd_mv (highest V(RES) - VREF after ENA falls, bounded by the row powerdown_res) and
-pd_low_us (time until RES stays below 50 mV). MPDR leaks 2.4 pA at ff_hot with VREF 1.414 V,
-against 1.2 nA allowed (0.1 % of the 1.21 MOhm strap current).
+pd_low_us (time until RES stays below 50 mV): at most 0.24 mV and 1.8 us over tt, ss_cold and
+ff_hot at both strap and load extremes. MPDR leaks 5.6 pA at ff_hot while the reader is on
+(stab at ff_hot), against 1.2 nA allowed (0.1 % of the 1.21 MOhm strap current).
 
 ## reg_ota: the loop crossed on the PG pole with Rz in segments
 With Rz (200 kOhm rsil) drawn as ten series segments, the regulation loop had 36.0 deg at
