@@ -326,3 +326,11 @@ startup at ff_hot, schematic). The overshoot follows the slew rate: 14.1 mV at 2
 51.1 us at tt in the first cut. Both limits are nearly used up, and at 30.1 kOhm RES is not yet
 within 3 mV when ENA falls, so ready_us has no value there. Not fixed here: the start-up slew path
 must take RES most of the way, and WAIT must be taken from the start-up after that change.
+
+## conv: 1.21 MOhm with 100 pF reads 1 again at ss_cold
+With the slower start-up of the second-cut amplifier, conv at ss_cold with 1.21 MOhm and 100 pF
+returns code 1 in place of 0 at both VREF ends (signoff sim conv at ss_cold, one strap, sense core
+extracted): RES is still charging the load at the first decision, 60 us after ENH, as in the
+entry on WAIT above. conv at ff_hot with 30.1 kOhm and 100 pF reads 7 at 89.3 us at chgtol 1e-17.
+Not fixed here: WAIT stays as it is, and the start-up slew path is to bring the 1.21 MOhm ready
+time (78.1 us at ss_cold, 100 pF) back under the first decision.
