@@ -334,3 +334,8 @@ extracted): RES is still charging the load at the first decision, 60 us after EN
 entry on WAIT above. conv at ff_hot with 30.1 kOhm and 100 pF reads 7 at 89.3 us at chgtol 1e-17.
 Not fixed here: WAIT stays as it is, and the start-up slew path is to bring the 1.21 MOhm ready
 time (78.1 us at ss_cold, 100 pF) back under the first decision.
+
+## reg: res_error judged as a figure without its unit
+With the second-cut amplifier, err_abs_mv at tt fell to 0.25 mV, and `signoff sim` reported
+res_error as not measured, as it once did rail_mv. The reg bench in signoff/mitre_strap.toml now
+gives as_printed = ["err_abs_mv"]; res_error is then met at 0.253 mV (signoff sim reg at tt).
