@@ -310,3 +310,60 @@ The re-enable bench stops at the first DONE, moves EN's source and resumes. In a
 of this method the stop condition was still true on resume, so the run paused again at once. The bench now deletes the
 first stop and sets a second one that also needs the time to be past EN's second rise.
 
+
+12.9 us. Cause: the pull-up that takes PG to VDD when ENH falls couples the step through Cc into
+RES, which then decays through the strap. Fix: ENHB now turns on MPDR (RES to VSS, 1/1) and
+MPDT (TAIL to VSS), and MPU is 0.5/2 in place of 2/0.5, so PG rises slower than RES is pulled
+down. With MPDR alone and the old MPU, RES still rose 15.6 mV above VREF at tt, 30.1 kOhm and
+1 pF, where PG has the longest way to VDD (signoff sim startup at tt, schematic). The startup bench
+now prints pd_mv (highest V(RES) - VREF after ENA falls, bounded by the row powerdown_res) and
+pd_low_us (time until RES stays below 50 mV): at most 0.24 mV and 1.8 us over tt, ss_cold and
+ff_hot at both strap and load extremes. MPDR leaks 5.6 pA at ff_hot while the reader is on
+(stab at ff_hot), against 1.2 nA allowed (0.1 % of the 1.21 MOhm strap current).
+
+## reg_ota: the loop crossed on the PG pole with Rz in segments
+With Rz (200 kOhm rsil) drawn as ten series segments, the regulation loop had 36.0 deg at
+ss_cold, 174 kOhm and 3 pF (a hand deck of the stab bench, sense core extracted). gm1 was
+7.81 uS and Rz 177.6 kOhm there, so gm1 Rz = 1.39: above the nulling zero the loop gain
+flattened above 1 and crossed 0 dB near 1.1 MHz, on the PG pole and on Rz's own distributed RC.
+Fix: a lower gm1 (pair 5/20 on one 1 uA tail unit, 4.2 uS at tt) with Rz 145 kOhm in ten
+segments and Cc 27 pF, so gm1 Rz is 0.57 to 0.75 over the corners and crossings and the loop
+crosses near gm1/Cc, at 15 to 31 kHz. A first try with pair 8/20 and Cc 25 pF held the margin
+too, but slowed the start-up more (settle 77 us at ss_cold, 30.1 kOhm, 100 pF).
+
+## reg_ota: tail out of saturation at ss_cold
+At ss_cold, 3.0 V and VREF 1.386 V the first cut's tail sat at VDS 0.245 V against VDSAT
+0.266 V. Cause: a VBN copy has the VDSAT of the bias unit whatever its width, and the 2/10 pair
+at 1.5 uA a side needed 1.14 V of VGS. Fix: the pair runs at 0.5 uA a side with a W/L of 0.25,
+so its VGS is 0.12 V lower and the tail has 0.13 V of saturation to spare there.
+
+## startup: time step too small with Rz in segments
+With Rz drawn as ten rsil segments, every startup run at tt stopped 6.7 ns after the ENA edge
+with "timestep too small" (trouble named at the X well junction), at the project's chgtol of
+1e-16; ss_cold and ff_hot ran. One lumped rsil ran, and so did 1e-15, 1e-17 and the default
+chgtol; adding 5 fF on each segment node did not help. The options now give chgtol = 1e-17, which
+is tighter than the value the extracted core needed at ff_hot.
+
+## startup: overshoot and a slow start with the lower gm1
+The second-cut amplifier slews PG with 1 uA in place of up to 3 uA. With Cc at 22 pF, RES came
+up slew-limited and reached VR still rising, and the loop (51 deg, 20 kHz at 1.21 MOhm and
+100 pF, ff_hot) let it overshoot by 21.5 mV, against the 14 mV of startup_peak (signoff sim
+startup at ff_hot, schematic). The overshoot follows the slew rate: 14.1 mV at 26 pF, 11.5 mV at
+28 pF (startup by hand at ff_hot), while the settling time at 30.1 kOhm grows with Cc. Cc is
+27 pF: peak 13.0 mV at ff_hot and settle 92.0 us at ss_cold, 30.1 kOhm and 1 pF, against
+51.1 us at tt in the first cut. Both limits are nearly used up, and at 30.1 kOhm RES is not yet
+within 3 mV when ENA falls, so ready_us has no value there. Not fixed here: the start-up slew path
+must take RES most of the way, and WAIT must be taken from the start-up after that change.
+
+## conv: 1.21 MOhm with 100 pF reads 1 again at ss_cold
+With the slower start-up of the second-cut amplifier, conv at ss_cold with 1.21 MOhm and 100 pF
+returns code 1 in place of 0 at both VREF ends (signoff sim conv at ss_cold, one strap, sense core
+extracted): RES is still charging the load at the first decision, 60 us after ENH, as in the
+entry on WAIT above. conv at ff_hot with 30.1 kOhm and 100 pF reads 7 at 89.3 us at chgtol 1e-17.
+Not fixed here: WAIT stays as it is, and the start-up slew path is to bring the 1.21 MOhm ready
+time (78.1 us at ss_cold, 100 pF) back under the first decision.
+
+## reg: res_error judged as a figure without its unit
+With the second-cut amplifier, err_abs_mv at tt fell to 0.25 mV, and `signoff sim` reported
+res_error as not measured, as it once did rail_mv. The reg bench in signoff/mitre_strap.toml now
+gives as_printed = ["err_abs_mv"]; res_error is then met at 0.253 mV (signoff sim reg at tt).
