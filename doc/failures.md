@@ -100,8 +100,9 @@ The second review's case: at 109 nA an 11 nA overdrive took 5.7 us to flip CMPO,
 the plan's sequence. About 1.5 us is the input mirrors' gate settling and the rest is CMP swinging
 1.65 V through about 27 fF. CMP is now clamped to the threshold of a replica of its inverter by two
 diode-connected devices, the input mirrors are 4/20 (half the gate area, trip sigma still far
-inside its bound), and the sequencer reads CMPL sampled three clocks after the DAC moves (STEP = 5,
-EN to DONE at most 94 us with the wait below). 11 nA now decides in 3.7 us and the strap bounds in 1.1 us at tt.
+inside its bound), and the sequencer then read CMPL sampled three clocks after the DAC moved (STEP = 5). 11 nA
+decided in 3.7 us and the strap bounds in 1.1 us at tt. The sequencer has since taken a full STEP
+for every decision (the entry on the search order and the pipelined decision).
 
 ## startup and conv: time step too small at the enable edge
 At ss cold with 100 pF and at ff hot, start-up and conversion transients stopped a few
@@ -109,22 +110,22 @@ nanoseconds after the enable edge with "timestep too small", naming a different 
 bench capacitors were added. The trouble was the soft-start resistor: replacing the rhigh device
 by a plain resistor (as a diagnosis only) made the runs pass. Its model's internal charges are far
 below ngspice's default charge tolerance (chgtol = 1e-14 C, 10 fF at 1 V), which the enable step
-across the resistor upset. Every run now uses chgtol = 1e-18; trapezoidal integration and trtol = 1
-each mended one corner and broke another.
+across the resistor upset. Runs then used chgtol = 1e-18; trapezoidal integration and trtol = 1
+each mended one corner and broke another. The diagnosis was wrong: the entry on the soft-start
+switches below found the cause, and the entry on chgtol gives the setting as it stands.
 
 ## conv: 1.21 MOhm straps with 100 pF read 1 at ss cold
 With WAIT = 48 the first decision came 52 us after ENH. At ss cold the 100 pF load was then still
 charging, so the pin current was 1.5 to 1.6 uA against 1.16 uA, and the lagging sense path put
 ISNS above the first threshold: the three 1.21 MOhm straps read 1. The start-up bench at ss cold
-gives ready_us = 61 us, and WAIT is now 56 clocks, taken from it: the first decision reads CMPL
-about 60 us after ENH. EN to DONE is at most 94 us.
+gave ready_us = 61 us, and WAIT became 56 clocks, taken from it. WAIT has since been taken
+anew from each start-up (the entry on chgtol and WAIT gives it as it stands).
 
 ## conv: 35 s of CPU a run against the plan's 25 s
 One conv run at tt (107 kOhm, 100 pF, `make convert`) took 34.8 s of CPU. The cause is the charge
 tolerance that the soft-start resistor's model needs (the entry on the enable edge above): the same
-run takes 26 s at chgtol = 1e-16 and 18 s at 1e-14. Not fixed: the budget is listed in
-signoff/pending. conv stops at DONE and signoff runs eight at a time; the whole CI's wall time
-is in the README.
+run took 26 s at chgtol = 1e-16 and 18 s at 1e-14. The soft-start entry below removed that need;
+the conversion's run time and the whole CI's wall time are in the README.
 
 ## idd: 1.4 uA from VDD after DONE, against the plan's 0.5 uA
 The first `bash .ci/run` read 1.43 uA from VDD 10 to 20 us after DONE on the 30.1 kOhm strap
@@ -164,8 +165,9 @@ nanosecond, on a node whose charges lie far below chgtol. RSS now stays on VREF 
 sit at the capacitor end, so closing them moves no switched charge through the pin (VREF dips
 2 mV, the RSS current into the 1 kOhm). RSS is also rppd in place of rhigh: rhigh's wcs and
 -40 C spread tau to 7.1 us at ss cold against 6.5 us, and rppd gives 4.0 us at tt, 4.8 us at
-ss cold and 3.3 us at ff hot. The runs use ngspice's default chgtol again, and one conv run at
-tt (107 kOhm, 100 pF) takes 17 s of CPU in place of 32 s.
+ss cold and 3.3 us at ff hot. The runs went back to ngspice's default chgtol, and one conv run at
+tt (107 kOhm, 100 pF) took 17 s of CPU in place of 32 s. The drawn core then needed a tighter
+chgtol again (the entries below).
 
 ## startup: rail_mv judged as a figure without its unit
 `signoff sim` on startup reported the row startup_rails as not measured and exited 1: a rail_mv of
@@ -178,9 +180,21 @@ The first CI run with the drawn core voided all 48 conversions at ff hot: 'times
 4.51 us, as ENA rises, at the default chgtol. Removing the X well junction from the bench did not
 change it, and the same conversions had passed on the schematic. The well junction was first added
 as the kit's whole n-well diode subcircuit, whose leakage diodes also reported trouble there; the
-benches now add only its capacitance terms (benches/well.spice). chgtol = 1e-16 lets the
-conversion through (code 7 at 89.3 us at 29.799 kOhm); the cause in the extracted netlist at that
-edge is not found, and the item is listed in signoff/pending.
+benches now add only its capacitance terms (benches/well.spice). chgtol = 1e-16 let the
+conversion through (code 7 at 89.3 us at 29.799 kOhm).
+
+## sense_core layout: ENB beside GC, and the stall that stayed
+A review traced the ff hot stall to the extracted capacitors from ENH and ENB, of which ENB to GC
+(1.82 fF, ENB's Metal3 track one pitch from GC's along 21 um) was the largest. ENB's track now
+runs two pitches below, past ISR, and GC's only neighbour along its length is NM, so ENB to GC is
+0.54 fF (Magic's extraction in the sense_core sign-off). The stall stayed: conv at ff hot,
+29.799 kOhm, 100 pF and VREF 1.386 V still stopped at 4.50993 us at the default chgtol. Deleting
+every ENB capacitor of the extracted netlist by hand did not help, and neither did removing the X
+well junction's diodes, while deleting ENH's 5.1 fF to VSS alone did. X moves 4 mV at that edge and ENB
+falls rail to rail in about 0.3 ns, so the cause is Newton's method failing at a fast edge, not a
+coupling that the layout can move. trtol 3 and 10, abstol 1e-13 and itl4 50 and 200 did not help;
+maxord 1 did, in 111 s against 35 s. The runs keep a tighter chgtol (the entry on Rz in segments
+gives the value), and signoff/pending lists chgtol_extracted.
 
 ## model: the comparator and trip searches lost a moved trip
 The first model bench searched each trip in a window around its nominal current: icmp's offset
