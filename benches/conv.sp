@@ -1,6 +1,7 @@
 conv: whole circuit, one strap a run, logic by d_cosim
 .param vref=1.4 rstrap=107000 cload=100p
 .param vdd=3.3 vddl=1.2
+.csparam rstrap_c = {rstrap}
 .param tclk=1u
 
 * expected code from the strap: geometric midpoints between neighbouring E96 values
@@ -42,5 +43,9 @@ echo "code = $&code"
 echo "expected = $&want"
 echo "t_done_us = $&t_done_us"
 echo "ok = $&ok"
+
+* highest current through the strap, for an open or a shorted pin
+let ipin_peak_ua = vecmax(v(res)) / rstrap_c * 1e6
+echo "ipin_peak_ua = $&ipin_peak_ua"
 .endc
 .end

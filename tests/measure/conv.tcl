@@ -17,6 +17,7 @@ known $run "conv, 107 kOhm" code 4 0
 known $run "conv, 107 kOhm" expected 4 0
 known $run "conv, 107 kOhm" ok 1 0
 known $run "conv, 107 kOhm, four steps" t_done_us 37.303 0.05
+known $run "conv, 107 kOhm, pin current 1.4 V / 107 kOhm" ipin_peak_ua 13.084 0.02
 
 # run a comparator on a 1.21 MOhm strap: 1.4 V / 1.21 MOhm / 16 = 72.3 nA = 4.6 LSB,
 # below every code down to 7: code 0, decided at threshold 1
@@ -26,6 +27,7 @@ set run [bench_run conv conv_1m21 -fake [file join $cases strap_comparator.spice
 known $run "conv, 1.21 MOhm" code 0 0
 known $run "conv, 1.21 MOhm" ok 1 0
 known $run "conv, 1.21 MOhm, seven steps" t_done_us 46.303 0.05
+known $run "conv, 1.21 MOhm, pin current 1.4 V / 1.21 MOhm" ipin_peak_ua 1.157 0.002
 
 # run a comparator on twice the 107 kOhm strap's current: 104.7 LSB, below 152, above 100:
 # code 6 against the expected 4, decided at threshold 6
