@@ -28,14 +28,14 @@ ccmpl cmpl 0 5f
 .control
 * Tighten the charge tolerance through the enable and disable edges alone: at the fast ENH edges
 * Newton's method fails at the default on some corners and netlists.
-option chgtol=1e-17
+option chgtol=1e-18
 stop when time > 8u
 tran 20n 122u
 option chgtol=1e-14
 delete all
 stop when time > 100u
 resume
-option chgtol=1e-17
+option chgtol=1e-18
 delete all
 resume
 let t_en = 2.001e-6

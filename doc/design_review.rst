@@ -187,3 +187,49 @@ on the schematic.
      - corrected: delvto and factuo scale by 1/sqrt(m W L), exact for m copies; dW and dL are
        drawn once and unscaled, pessimistic by sqrt(m).
      - a Monte Carlo of the DAC's unit (400 fixed seeds, one term at a time), in the entry.
+   * - DP1
+     - A step's decision was sampled STEP - 2 clocks after the DAC moved, behind the two
+       synchroniser flops: STEP 3 at 1.05 MHz leaves 0.95 us, and 549 kOhm -1 % at VREF 1.414 V
+       (164 nA sensed) needs about 1.5 us at threshold 2.
+     - high
+     - strap_ctrl samples CMPL into its first synchroniser flop on the edge that moves the DAC
+       on, tags that edge with its threshold, and stops two edges later with that threshold's
+       code, so every decision has a full STEP. The search also runs down from threshold 7, so
+       the 1.21 MOhm straps, whose decision is the most delicate, are decided last. EN to DONE
+       is at most WAIT + 23 clocks (codes 0 and 1) and at least WAIT + 5 (code 7).
+     - tdyn (rows trip_dynamic and trip_dynamic_mismatch): the DAC steps down from the next
+       threshold's code, the pin current sits at the strap bounds either side, and CMPL is read
+       STEP clocks of a 1.05 MHz CLK (2.857 us) after the step. The logic bench checks the DAC
+       sequence, the sampling edge and DONE's edge for every strap, and a sequencer that samples
+       one clock after the DAC moves must fail in make test.
+   * - R4-4
+     - conv at ff_hot stalled at the enable edge at the default chgtol; it ran with the 17
+       extracted capacitors of ENH and ENB removed (ENB to GC 1.82 fF the largest).
+     - low
+     - ENB's Metal3 track moved two pitches from GC's (ENB to GC 0.54 fF). The stall stayed:
+       removing every ENB capacitor does not cure it, removing ENH's 5.1 fF to VSS alone does,
+       and X moves 4 mV at that edge, so Newton's method fails at a 0.3 ns rail-to-rail edge and
+       no coupling is to blame. Rz in segments later stalled startup at tt at chgtol 1e-16 in the
+       same way. Every configuration now runs at the simulator's default chgtol, and conv,
+       reen, startup, idd and the model's start-up run tighten it to 1e-18 from the start to
+       8 us (the enable edge) and, where the run goes on past it, through the disable edge.
+     - every transient bench of both configurations at tt, ss_cold and ff_hot in the clean-clone
+       CI run; listed as chgtol_extracted while a deck needs the local setting.
+   * - D1
+     - The datasheet gave no IBIAS accuracy or compliance, CLK tolerance, VREF load at enable,
+       open or shorted strap, RES leakage, currents over corners or with EN low, or absolute
+       maximum ratings.
+     - medium
+     - doc/integration.md gives each figure with the run that made it; IBIAS is a bench
+       parameter (ibias) of the fixture, reg prints the IBIAS pin's voltage and conv the peak
+       pin current.
+     - the runs named in doc/integration.md; the items not run are listed there and in
+       signoff/pending (integration).
+   * - D2
+     - ready_us was 93.09 us at ss_hot_3v0 and 85.91 us at ff_hot_wcs, and conv never ran at
+       those crossings.
+     - medium
+     - make crossings runs conv at both crossings with every strap at its bounds, VREF at either
+       end, 100 pF, and CLK at 1 MHz and 1.05 MHz; a row that names its corners runs there
+       alone.
+     - make crossings (doc/crossings.md).

@@ -33,7 +33,7 @@ foreach r 30100 1210000
   alter rstrap $r
   * Tighten the charge tolerance through the enable edge alone: at the fast ENH edge Newton's
   * method fails at the default on some corners and netlists.
-  option chgtol=1e-17
+  option chgtol=1e-18
   stop when time > 8u
   tran 20n 130u
   option chgtol=1e-14
