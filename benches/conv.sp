@@ -25,7 +25,7 @@ vexp expected 0 {expected}
 .control
 * Tighten the charge tolerance through the enable edge alone: at the fast ENH edge Newton's
 * method fails at the default on some corners and netlists, and the rest runs at the default.
-option chgtol=1e-18
+option chgtol=1e-17
 stop when time > 8u
 tran 0.2u 120u
 option chgtol=1e-14

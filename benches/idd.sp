@@ -18,7 +18,7 @@ cload res 0 {cload}
 .control
 * Tighten the charge tolerance through the enable edge alone: at the fast ENH edge Newton's
 * method fails at the default on some corners and netlists.
-option chgtol=1e-18
+option chgtol=1e-17
 stop when time > 8u
 tran 0.1u 150u
 option chgtol=1e-14

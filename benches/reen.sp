@@ -28,7 +28,7 @@ vexp expected 0 {expected}
 * run the first conversion to DONE
 * Tighten the charge tolerance through the enable and disable edges alone: at the fast ENH edges Newton's
 * method fails at the default on some corners and netlists, and the rest runs at the default.
-option chgtol=1e-18
+option chgtol=1e-17
 stop when time > 8u
 tran 0.2u 300u
 option chgtol=1e-14
@@ -51,7 +51,7 @@ let t_rose = t_rise + 2e-9
 alter @ven[pwl] = [ 0 0 2.2e-6 0 2.202e-6 $&vddl_c $&t_fall $&vddl_c $&t_fell 0 $&t_rise 0 $&t_rose $&vddl_c ]
 
 * run on to the second DONE, after EN's second rise, tight through ENA's fall and rise again
-option chgtol=1e-18
+option chgtol=1e-17
 delete all
 let t_tight = t_rose + 6e-6
 stop when time > $&t_tight

@@ -211,7 +211,7 @@ on the schematic.
        and X moves 4 mV at that edge, so Newton's method fails at a 0.3 ns rail-to-rail edge and
        no coupling is to blame. Rz in segments later stalled startup at tt at chgtol 1e-16 in the
        same way. Every configuration now runs at the simulator's default chgtol, and conv,
-       reen, startup, idd and the model's start-up run tighten it to 1e-18 from the start to
+       reen, startup, idd and the model's start-up run tighten it (1e-17 in conv, reen and idd, 1e-18 in the start-up runs) from the start to
        8 us (the enable edge) and, where the run goes on past it, through the disable edge.
      - every transient bench of both configurations at tt, ss_cold and ff_hot in the clean-clone
        CI run; listed as chgtol_extracted while a deck needs the local setting.
