@@ -2,11 +2,9 @@
 `timescale 1ns / 1ps
 
 module strap_ctrl #(
-    // Clocks from ENA to the first sample of CMPL, set from the start-up bench's ready_us at its
-    // worst point (ss_cold, 3.0 V, VREF 1.386 V, 30.1 kOhm and 1.21 MOhm, 100 pF) with CLK 5 %
-    // fast. 24 is the target of the faster start-up; the first cut of reg_ota is ready only 44 to
-    // 68 us after ENA.
-    parameter int WAIT = 24,
+    // Clocks from ENA to the first sample of CMPL: the start-up bench's latest ready_us at ss_cold
+    // (3.0 V, VREF 1.386 V, 30.1 kOhm and 1.21 MOhm, 1 and 100 pF), 53.3 us, with CLK 5 % fast
+    parameter int WAIT = 56,
     parameter int STEP = 3
 ) (
     input  logic       clk,
