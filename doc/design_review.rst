@@ -4,7 +4,9 @@ Design review
 The plan was reviewed once before design work, by reading and arithmetic only. Each finding below
 names the failing case, its severity, the fix now in the design and the run that covers it. A
 second review of the plan added cases R2-1 and R2-2, a review of the plan for the drawn core added
-DL1 to DL5, and a review of the first landing added R3-1 to R3-4. "Result at tt" is the figure of the run named,
+DL1 to DL5, a review of the first landing added R3-1 to R3-4, a review of the second and third landings
+added R4-1 to R4-4, D1 and D2, and a review of the revised plan added DP1 to DP5 (DP3 belongs to
+the two-pin mode, and DP5 needed no fix). "Result at tt" is the figure of the run named,
 as printed by ``signoff sim signoff/mitre_strap.toml BENCH --corner tt`` and by the ``signoff run``
 of ``bash .ci/run``, which give the same figures; since the sense core was drawn, those benches run
 its extracted netlist with every other block schematic, and a result made before that says it was
@@ -233,3 +235,48 @@ on the schematic.
        end, 100 pF, and CLK at 1 MHz and 1.05 MHz; a row that names its corners runs there
        alone.
      - make crossings (doc/crossings.md).
+   * - R4-1, DP4
+     - With Rz (200 kOhm rsil) drawn as ten series segments the loop had 36.0 deg at ss_cold,
+       174 kOhm, 3 pF: gm1 Rz = 1.39 to 1.56 puts the crossing on the PG pole and Rz's own RC.
+       DP4: gm1 Rz is highest hot with high-resistance rsil.
+     - high
+     - Partly mended. Rz is drawn in ten segments (10 x 1457 um) and reg_ota's tail is 3 uA from
+       a low-VDSAT leg of its own, which with the slew path (DP2) moves the dip to 42.2 deg at
+       ss_cold, 3 pF, 174 kOhm. gm1 Rz stays at 1.28 (ss_cold) to 1.32 (ff_hot), above the
+       plan's 0.8. Three compensations that meet the rule were built (1 uA tail with Cc 27 pF,
+       2.5 uA with Cc 35 pF, 3 uA with Cc 35 pF, gm1 Rz 0.43 to 0.78 everywhere, at least
+       51.5 deg at the worst point), and each left RES ready only 76 to 98 us after ENA at
+       30.1 kOhm, too late for a 100 us conversion (doc/failures.md). Listed as loop_second_cut.
+     - row loop_pm_range (stab, eight loads from 1 to 100 pF, all eight straps) at every corner:
+       worst 42.2 deg at ss_cold (12 of 64 points under 50 deg), 54.2 deg at ff_hot (schematic
+       with the sense core extracted, signoff sim stab at ss_cold and ff_hot).
+   * - R4-2
+     - ENA falling lifted RES to 1.894 V at ss_cold (1 pF, 1.21 MOhm), decaying over about
+       100 us through the strap.
+     - medium
+     - ENHB pulls RES (MPDR 1/1) and the OTA's TAIL (MPDT 0.5/0.5) to VSS, and PG's pull-up MPU is
+       weak (0.5/2), so RES is pulled down faster than PG rises. MPDR leaks 5.6 pA at ff_hot
+       while the reader is on, against 1.2 nA allowed.
+     - new row powerdown_res (startup.pd_mv, the highest V(RES) - VREF after ENA falls, at most
+       14 mV) at every corner, both strap extremes and both loads; startup_rails watches TAIL;
+       row reenable (bench reen: EN low 1.2 us after DONE, high again 10 us later, both codes
+       right at both strap extremes and both loads, every corner).
+   * - R4-3
+     - reg_ota's tail at VDS 0.245 V against VDSAT 0.266 V at ss_cold, 3.0 V, VREF 1.386 V.
+     - medium
+     - the tail (MT1 60/1) copies its own diode (MB4 10/1) at 0.5 uA from a half VBN unit
+       through a PMOS mirror, so it runs near weak inversion.
+     - stab prints tail_sat_mv and mirror_sat_mv: 180 mV and 461 mV at ss_cold, VREF 1.386 V.
+   * - DP2
+     - While VR is low the OTA's pair, not its tail, limits the current that pulls PG down, so
+       RES could not be ready 20 us after ENA.
+     - high
+     - a slew path that bypasses the pair: a PMOS-pair detector compares RES with VR and, while
+       RES is more than about 0.18 V below VR, a sink moves up to 8 uA from NZ into RES, tapering
+       to zero, so it is off in regulation; the soft start's tau is 1.6 us at tt. RES is ready
+       (within 3 mV, pin current within 2 %) 33 to 53 us after ENA at ss_cold and ff_hot, in
+       place of 44 to 68 us. WAIT is 56 clocks from the latest ready time at ss_cold (53.3 us)
+       with CLK 5 % fast. The 50 us conversion needs 22 us and is missed after the recorded
+       attempts (doc/failures.md): EN to DONE is 60.3 to 78.3 us.
+     - startup rows at every corner; convert and convert_time at every corner; the stretch row
+       convert_time_stretch, printed as missed.

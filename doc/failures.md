@@ -381,3 +381,46 @@ time (78.1 us at ss_cold, 100 pF) back under the first decision.
 With the second-cut amplifier, err_abs_mv at tt fell to 0.25 mV, and `signoff sim` reported
 res_error as not measured, as it once did rail_mv. The reg bench in signoff/mitre_strap.toml now
 gives as_printed = ["err_abs_mv"]; res_error is then met at 0.253 mV (signoff sim reg at tt).
+
+## reg_ota: every compensation that met gm1 Rz < 0.8 started up too slowly
+Three second-cut amplifiers held the loop with Rz in ten segments and gm1 Rz at 0.43 to 0.78 over
+every corner and crossing: pair 5/20 on a 1 uA tail with Cc 27 pF, pair 2.2/20 on a 2.5 uA tail
+from its own low-VDSAT leg with Cc 35 pF, and the same pair on 3 uA with Rz 10 x 860 um (loop
+margin at least 51.5 deg everywhere; signoff sim stab, sense core extracted). Each was tried with
+the start-up slew path, and RES at 30.1 kOhm was ready only 90.9, 87.4 and 87.3 us after ENA at
+ss_cold (76 to 83 us at ff_hot), and never within the 100 us run at ss_hot_3v0 and ff_hot_wcs.
+With WAIT taken from that, EN to DONE would pass 100 us. Cause: at 1.21 MOhm and 100 pF the
+start-up overshoot follows the loop's phase margin there, so gm1 / Cc must stay low, and after the
+slew path hands over RES settles on the loop's own time constant of 7 to 14 us. A wider pair with
+more gm1 overshot by 17 to 27 mV at ff_hot, and a lower hand-over threshold by 14.6 mV or more.
+Fix, for now: the first cut's amplifier (pair 2/10, gm1 7.2 uS) with its 200 kOhm Rz drawn in ten
+segments, the slew path, the power-down pull-downs, and a 3 uA tail from a low-VDSAT leg of its
+own for the headroom. loop_pm_range then holds at 42.2 deg worst (ss_cold, 174 kOhm, 3 pF), with
+gm1 Rz at 1.28 to 1.32, and signoff/pending lists loop_second_cut. A zero that tracks gm1, or a
+pair that passes the whole tail at VR = 1.386 V while gm1 stays low, are the ways left.
+
+## conv: 50 us from EN to DONE not reached
+The stretch needs RES ready 22 us after ENA at 30.1 kOhm and 38 us at 1.21 MOhm. The attempts,
+each with its figures in the entries above: a slew sink of 8 uA with a 50 mV taper on the first
+cut (39.9 us at ss_cold, 30.1 kOhm, but 72 mV of overshoot at ff_hot); 2 to 4 uA sinks with wider
+tapers on each second-cut amplifier (79 to 98 us); a faster loop with a wider pair (64 to 75 us
+with 17 to 27 mV of overshoot). The design keeps an 8 uA sink tapering from 0.36 to 0.18 V on the
+first cut's amplifier: ready at most 53.3 us at ss_cold, WAIT 56, and EN to DONE 60.3 to 78.3 us
+(conv at tt, ss_cold and ff_hot, sense core extracted). convert_time_stretch is printed as missed.
+
+## startup: the enable edge stalled again at ff hot
+With the slew path on the first cut's amplifier, startup at ff_hot with 100 pF and VREF 1.4 V
+stopped 6.5 ns after ENA ('timestep too small', trouble named at the X well junction) at
+chgtol = 1e-17 through the edge; 1e-18 ran it, in 30 s. The conv, reen and idd decks stay at
+1e-17, because the comparator fakes of their known-answer tests stall at 1e-18.
+
+## chgtol and WAIT as they stand
+Every configuration runs at ngspice's default chgtol (1e-14). The decks that start or stop the
+analog tighten it through those edges alone, because Newton's method fails at the fast ENH edge
+on some corners and netlists: startup and the model's start-up run to 1e-18 until 8 us after
+their start and, in startup, from 100 us through the disable edge; conv, reen and idd to 1e-17
+until 8 us, and reen also from its first DONE through the second enable. A conversion at tt runs
+about twice as fast as at chgtol 1e-16 throughout (18 s against 33 s of CPU at 107 kOhm).
+WAIT is 56 clocks, from the start-up bench's latest ready time at ss_cold (53.3 us, 30.1 kOhm,
+1 pF, VREF 1.386 V) with CLK 5 % fast, and STEP is 3. DONE comes WAIT + 5 + 3 (7 - max(c, 1))
+clocks after EN for code c.
