@@ -28,22 +28,22 @@ any resistor in the signal path.
 
 <!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->
 
-From `signoff run` of 2026-12-24 00:11 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
+From `signoff run` of 2026-12-24 06:31 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
 
 | row | limit | worst | unit | where | status | view |
 |---|---|---|---|---|---|---|
-| res_error | at most 14 | 2.1099 | mV | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| res_offset_sigma | at most 4.667 | 2.3514 | mV | ff_hot, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| sense_error | at most 1.5 | 0.31913 | % | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| loop_pm | at least 40 | 58.596 | deg | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
-| sense_loop_pm | at least 40 | 71.857 | deg | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
-| startup_peak | at most 14 | 7.0831 | mV | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
-| startup_settle | at most 100 | 54.376 | us | ss_cold cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
+| res_error | at most 14 | 1.9203 | mV | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| res_offset_sigma | at most 4.667 | 2.3604 | mV | ff_hot, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| sense_error | at most 1.5 | 0.31997 | % | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| loop_pm | at least 40 | 58.725 | deg | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| sense_loop_pm | at least 40 | 71.721 | deg | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_peak | at most 14 | 6.4819 | mV | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_settle | at most 100 | 38.439 | us | ss_cold cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
 | convert_tt | at least 1 | 1 |  | tt cload=1p rstrap=29799 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
 | convert | at least 1 | 1 |  | tt cload=100p rstrap=29799 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| convert_time | at most 100 | 89.303 | us | tt cload=100p rstrap=29799 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| convert_time_stretch | at most 50 | 89.303 | us | tt cload=100p rstrap=29799 vref=1.386 | missed (stretch) | transistors: sense core extracted, other blocks schematic |
-| supply_current | at most 40 | 17.184 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
+| convert_time | at most 100 | 78.303 | us | tt cload=100p rstrap=543510 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| convert_time_stretch | at most 50 | 78.303 | us | tt cload=100p rstrap=543510 vref=1.386 | missed (stretch) | transistors: sense core extracted, other blocks schematic |
+| supply_current | at most 40 | 24.675 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip1 | at least 1.1921, at most 2.4743 | 1.7587 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip2 | at least 2.6274, at most 4.513 | 3.5136 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
 | trip3 | at least 4.7921, at most 7.807 | 6.0178 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
@@ -51,21 +51,23 @@ From `signoff run` of 2026-12-24 00:11 UTC (signoff/mitre_strap.toml PASS, signo
 | trip5 | at least 13.4806, at most 19.4615 | 16.278 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
 | trip6 | at least 20.6651, at most 29.9871 | 25.035 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
 | trip7 | at least 31.8416, at most 45.1301 | 38.044 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
-| trip1_sigma | at most 0.1282 | 0.0525 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip2_sigma | at most 0.1886 | 0.081978 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip3_sigma | at most 0.3015 | 0.11571 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip4_sigma | at most 0.4406 | 0.19243 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip5_sigma | at most 0.5981 | 0.26601 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip6_sigma | at most 0.9322 | 0.37904 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip7_sigma | at most 1.3288 | 0.47887 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip1_sigma | at most 0.1282 | 0.053821 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip2_sigma | at most 0.1886 | 0.088655 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip3_sigma | at most 0.3015 | 0.12873 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip4_sigma | at most 0.4406 | 0.18507 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip5_sigma | at most 0.5981 | 0.27972 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip6_sigma | at most 0.9322 | 0.37133 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip7_sigma | at most 1.3288 | 0.48516 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
 | model_agree | at most 3 | 0.1068 | % | ff_hot | met | model against transistors (sense core extracted) |
 | logic_bench | at most 0 | 0 |  | tt | met | behavioural: RTL and model in Icarus |
 | logic_reset | at most 0 | 0 |  | tt | met | behavioural: RTL and model in Icarus |
-| flow_setup_slack | at least 0 | 598.67 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
+| flow_setup_slack | at least 0 | 598.07 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_hold_slack | at least 0 | 0.11 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_violations | at most 0 | 0 |  | tt | met | routed: OpenROAD, slow and fast Liberty |
-| loop_pm_range | at least 40 | 46.704 | deg | ss_cold cload=4p rstrap=174000 | met | transistors: sense core extracted, other blocks schematic |
-| startup_rails | at most 200 | 36.2 | mV | ss_cold cload=100p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
+| loop_pm_range | at least 40 | 42.162 | deg | ss_cold cload=3p rstrap=174000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_rails | at most 200 | 38.663 | mV | ss_cold cload=100p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
+| powerdown_res | at most 14 | 2.1423 | mV | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| reenable | at least 1 | 1 |  | tt cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
 | trip_dynamic | at least 1 | 1 |  | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip_dynamic_mismatch | at least 1 | 1 |  | tt sample 1 | met | transistors: sense core extracted, other blocks schematic |
 | model_trip1 | at least 1.1921, at most 2.4743 | 1.7587 | uA | tt | met | model: parameters from transistor block runs (sense core extracted) |
@@ -83,14 +85,14 @@ The datasheet, doc/datasheet.md, has the same rows with their runs, the timing, 
 currents, the area and the curves; `make datasheet` writes both from the last sign-off run
 (build/signoff) and the records of make crossings and make mismatch.
 
-Run time and the last CI run: in the clean-clone run of 2026-12-23 23:30 to 2026-12-24 00:11 UTC (commit caad71e, empty HOME,
-`bash .ci/run`), `make test` passed (342 passed, 0 failed), signoff/mitre_strap.toml ended SIGNOFF
-PASS in 2338 s (spec 42 of 42, goals 8 of 8, faults 3 of 3) and signoff/sense_core.toml SIGNOFF
-PASS in 13 s; the whole run took 41.1 min on 8 cores, against the specification's aim of 30 min
-(listed as ci_time). One conversion (conv, schematic blocks with the extracted core) took 16.9 to
-46.4 s of wall time, median 29.5 s, with eight runs side by side (the 192 runs' log times in that
-run). The flow bench, which had hung in ABC in two earlier runs, passed there (setup 598.67 ns,
-hold 0.11 ns, 0 violations); the results block above comes from that run.
+Run time and the last CI run: in the clean-clone run of 2026-12-24 05:38 to 06:31 UTC (commit 90fc220,
+empty HOME, `bash .ci/run`), `make test` passed (374 passed, 0 failed) in about 4 min,
+signoff/mitre_strap.toml ended SIGNOFF PASS in 2953 s (spec 44 of 44 in 2526 s, goals 8 of 8,
+faults 3 of 3 in 426 s) and signoff/sense_core.toml SIGNOFF PASS in 15 s; the whole run took
+53.4 min on 8 cores, against the specification's aim of 30 min (listed as ci_time). The last
+1.5 min of the faults overlapped the integration runs of doc/integration.md on 4 cores; the rest
+ran alone. The results block above comes from that run; the commits after 90fc220 change only
+documents.
 
 ## Pins
 
@@ -145,12 +147,17 @@ make test       # builds every netlist, the drawn core and the logic from source
 ```
 
 `make convert STRAP=549000` converts another strap. `make sim BENCH=thresh CORNER=ss_cold` runs one
-bench at one corner, `make cell CELL=idac` runs one leaf cell's own bench, and `make signoff` runs
-the whole sign-off.
+bench at one corner, `make cell CELL=idac CORNER=ff_hot` runs one leaf cell's own bench at tt,
+ss_cold or ff_hot, and `make signoff` runs the whole sign-off. The Makefile holds the defaults of
+PDK_ROOT (/opt/pdk) and FLOW_HOME (/opt/orfs/flow); set either on the command line where your kit
+or flow lies elsewhere, and run `signoff` through make (or export both) so that its command benches
+find them.
 
 Two longer runs stay outside CI, and each writes a record that you commit with the design.
 `make crossings` runs the short benches at the ten corners of crossings/crossings.toml that cross the
-specification's ranges beyond the sign-off's three, and writes doc/crossings.md.
+specification's ranges beyond the sign-off's three, whole conversions at the two crossings where the
+start-up is slowest with CLK at 1 MHz and 5 % fast, and the loop's load sweep where the passives
+cross the transistors, and writes doc/crossings.md.
 `make mismatch` runs `SAMPLES` (200 unless given) fixed-seed mismatch samples of thresh, reg and tdyn
 at tt, ss_cold and ff_hot, and writes the trip sigmas, margins, RES window and tdyn yield to doc/mismatch.md.
 
@@ -168,12 +175,12 @@ also names every part of the specification not built yet.
 | cells/ | leaf cells, xschem schematics kept as text; `make netlists` writes build/netlist/ |
 | netlist/strap_analog.spice | the analog blocks wired together |
 | rtl/strap_ctrl.sv | the sequencer; benches run it in ngspice through d_cosim and Icarus |
-| benches/ | sign-off benches (plain ngspice decks) and the shared bench fixture |
-| benches/cells/ | each leaf cell's own short bench |
+| benches/ | sign-off benches (plain ngspice decks), the shared bench fixture, the wait's DAC code (wait_code.spice) and the re-enable bench (reen.sp: EN low 1.2 us after DONE for 10 us, then a second conversion) |
+| benches/cells/ | each leaf cell's own short bench, at the corner that `make cell` writes |
 | benches/model/ | the model bench's block runs (reg, startup, sense, idac, icmp) and its transistor trips (thresh's method, a run of its own) |
 | model/ | the real-number SystemVerilog model of the conversion (strap_model.sv) and the Icarus bench of its seven trips (trips_tb.sv) |
 | tools/model.tcl, tools/lib/blocks.tcl | the command bench `model` (`make sim BENCH=model`): block runs at the corner, the model's parameter file, model and transistor trips, agree_pct |
-| benches/logic/ | the logic bench around strap_ctrl and the model (every strap at nominal and +-1 % at both VREF ends, EN falling mid-conversion, CLK stopped, CLK after EN, DONE and CODE held) and the reset test, which counts every unknown output after EN falls; both run in Icarus |
+| benches/logic/ | the logic bench around strap_ctrl and the model (every strap at nominal and +-1 % at both VREF ends, the DAC sequence and the edge of each sample and of DONE, CMPL high on one edge only, EN falling mid-conversion, CLK stopped, CLK after EN, DONE and CODE held) and the reset test, which counts every unknown output after EN falls; both run in Icarus |
 | tools/logic.tcl | the command bench `logic`: the model's block runs at the corner, then both benches, printing failures and x_outputs |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the open items |
 | tests/ | the project's tests: netlists, the logic bench on an ideal comparator, known-answer tests of the benches' measurements, the drawn core's matching, planted faults |
@@ -183,4 +190,4 @@ also names every part of the specification not built yet.
 | tools/crossings.tcl, tools/mismatch.tcl | `make crossings` and `make mismatch`, which write doc/crossings.md and doc/mismatch.md, with their shared procedures in tools/lib/ |
 | flow/, tools/flow.tcl | `make flow`: strap_ctrl through the stock OpenROAD flow (its config.mk, SDC and hooks) into build/flow, printing slack and violations from the flow's reports |
 | tools/datasheet.py, tools/datasheet_plots.py | `make datasheet`: doc/datasheet.md and its curves from the last sign-off run and the records |
-| doc/ | the design review table, the design failures met, and the crossings and mismatch records |
+| doc/ | the design review table, the design failures met, the integration notes (integration.md), and the crossings and mismatch records |
