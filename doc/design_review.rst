@@ -234,7 +234,11 @@ on the schematic.
      - make crossings runs conv at both crossings with every strap at its bounds, VREF at either
        end, 100 pF, and CLK at 1 MHz and 1.05 MHz; a row that names its corners runs there
        alone.
-     - make crossings (doc/crossings.md).
+     - conv at ss_hot_3v0 and ff_hot_wcs with CLK 5 % fast, VREF 1.386 V, 100 pF and the straps
+       at the bounds of thresholds 7, 6, 1 and 0 (signoff sim crossings/crossings.toml conv):
+       16 of 16 codes right, though RES at 30.1 kOhm is not yet within 3 mV at the first
+       decision there. The whole record (make crossings) was not rerun on this design, listed as
+       crossings_record.
    * - R4-1, DP4
      - With Rz (200 kOhm rsil) drawn as ten series segments the loop had 36.0 deg at ss_cold,
        174 kOhm, 3 pF: gm1 Rz = 1.39 to 1.56 puts the crossing on the PG pole and Rz's own RC.

@@ -146,12 +146,13 @@ The drawn sense core (layout/sense_core.py).
 |---|---|
 | flow_density | the kit's minimal KLayout deck, run by the stock flow's drc on strap_ctrl's routed GDS, finds nothing but its chip-level density rules (global Activ, GatPoly, Metal1 to Metal5 and TopMetal density, and coverage of any 800 x 800 um window: 15 findings on the 138 x 138 um block, flow bench); tools/flow.tcl prints them apart and counts every other rule in violations, since the density is met by the chip's fill; the block has no Activ or GatPoly fill of its own |
 | second_strap | the second strap pin for a 6-bit code, a later mode |
-| ready_budget | the plan's start-up budget (RES within 3 mV and the pin current within 2 % of V(RES)/R by ENH + 45 us) is missed at the 30.1 kOhm end: ready_us is at most 53.3 us at ss_cold and 48.6 us at ff_hot (startup by signoff sim at ss_cold and ff_hot, VREF 1.386 V, both loads, sense core extracted, other blocks schematic), and 73.4 us at ss_hot_3v0 and 69.5 us at ff_hot_wcs (signoff sim crossings/crossings.toml startup at those corners, 1 pF), past the first decision there (WAIT = 56 clocks, 53.3 us with CLK 5 % fast); the 1.21 MOhm end is ready by 53.1 us everywhere run, long before its decision 74 clocks after ENA; whether the late crossings still read right is in doc/crossings.md (conv at both, every strap at its bounds) |
+| ready_budget | the plan's start-up budget (RES within 3 mV and the pin current within 2 % of V(RES)/R by ENH + 45 us) is missed at the 30.1 kOhm end: ready_us is at most 53.3 us at ss_cold and 48.6 us at ff_hot (startup by signoff sim at ss_cold and ff_hot, VREF 1.386 V, both loads, sense core extracted, other blocks schematic), and 73.4 us at ss_hot_3v0 and 69.5 us at ff_hot_wcs (signoff sim crossings/crossings.toml startup at those corners, 1 pF), past the first decision there (WAIT = 56 clocks, 53.3 us with CLK 5 % fast); the 1.21 MOhm end is ready by 53.1 us everywhere run, long before its decision 74 clocks after ENA; conv at both crossings with CLK 5 % fast and the straps at the bounds of thresholds 7, 6, 1 and 0 read all 16 codes right (signoff sim crossings/crossings.toml conv, VREF 1.386 V, 100 pF) |
 | convert_time_stretch | the specification's stretch of 50 us from EN to DONE is missed (a stretch row, printed, gating nothing): EN to DONE is 60.3 to 78.3 us at tt, ss_cold and ff_hot (conv by signoff sim at the strap extremes' bounds, sense core extracted, other blocks schematic), set by WAIT = 56 clocks from the start-up's ready time; the attempts to start up in 22 us (a stronger slew sink, three second-cut amplifiers, a faster loop) are recorded with their figures in doc/failures.md, and none started up faster than 40 us without overshooting the RES window |
 | sense_core_well | tool: Magic's extraction of the drawn core gives the cascode's n-well (at X, 7.06 x 8.58 um) no junction to the substrate (X to VSS is 4.4 fF, all wiring), so every bench that reads the sense loop adds the junction capacitance of the kit's n-well diode (ddnwpsub, area and edge terms typed into benches/well.spice, 60.57 um2 and 31.28 um) on X by hand; the well's leakage to the substrate is left out, and the extracted netlist alone would miss about 10 to 19 fF on X |
 | mismatch_record | the committed record of make mismatch has 10 fixed-seed samples a corner, not the 200 asked for: 10 samples took 33.6 min on 2 cores, so 200 need about 11 h on 2 cores or 3 h on 8, and that run was not made; its trip sigmas and margins (9.7 sigma and more, schematic) stand beside the sign-off's 30-sample rows until it is; the record was also made (2026-12-23 09:53 UTC, schematic) before reg_ota's soft start moved to rppd and WAIT became 52, and on the schematic of the sense core, not its extracted layout, so it is of an earlier design; since then reg_ota and the sequence have changed (the second cut), so the record is older still |
 | chgtol_extracted | every configuration runs at ngspice's default chgtol, but the decks that start or stop the analog (conv, reen, idd at 1e-17, startup and the model's start-up at 1e-18) tighten it through the ENH edges alone, where Newton's method fails on some corners and netlists (conv at ff_hot with the extracted core, startup at ff_hot with the slew path); moving ENB's track away from GC (1.82 to 0.54 fF) did not cure it, and the stall follows ENH's 5.1 fF to VSS rather than any coupling (doc/failures.md); the cause at that edge is not found |
-| ci_time | the specification's CI aim of 30 min is missed: the clean-clone bash .ci/run of caad71e took 41.1 min on 8 cores (signoff/mitre_strap.toml 2338 s, signoff/sense_core.toml 13 s, the rest make test); the lever is conv: 192 runs of 16.9 to 46.4 s wall time each (median 29.5 s) with eight side by side, 95 min summed, about 12 min of the run |
+| ci_time | the specification's CI aim of 30 min is missed: the clean-clone bash .ci/run of 90fc220 took 53.4 min on 8 cores (make test about 4 min, signoff/mitre_strap.toml 2953 s with its spec stage alone 2526 s and its faults 426 s, signoff/sense_core.toml 15 s), up from 41.1 min; the reg mismatch samples now take a third of their time (one DC sweep a strap), and the chgtol is the default outside the enable edges, but the conversions are still 60 to 78 us long at WAIT = 56, reen adds 12 runs of two conversions, and tdyn's 33 runs each take 14 fresh operating points; a faster start-up (convert_time_stretch) is the main lever left, and the time of each bench was not split out of this run |
 | area_table | the datasheet's area table (design review DR10) gives only the drawn sense core (8324.6 um2) and what the schematics fix: reg_ota's Cc (cap_cmim 129 x 129 um, 16641 um2) and CSS (63 x 63 um, 3969 um2), and the routed strap_ctrl (the flow's 138 x 138 um block); the other blocks are not drawn, so their area is not known |
 | loop_second_cut | the plan's second cut of the regulation loop is met in part: Rz is drawn in ten segments and loop_pm_range holds (worst 42.2 deg at ss_cold, 174 kOhm, 3 pF; 54.2 deg at ff_hot; signoff sim stab, sense core extracted), but gm1 Rz is 1.28 to 1.32 against the plan's 0.8 and the worst point is under the 50 deg aimed at; the three compensations that met the rule started up 76 to 98 us after ENA at 30.1 kOhm, too late for a 100 us conversion (doc/failures.md); a check of the worst point with a Tian probe was not run |
 | integration | the datasheet's integration figures (design review D1) are those that doc/integration.md gives with their runs; the absolute maximum ratings from the kit's device limits are not given (the kit states them in its process specification, a PDF that no tool installed here reads) |
+| crossings_record | the crossings record (make crossings, doc/crossings.md) is of the first cut and was not rerun on the second cut's amplifier, sequence and chgtol; its configuration now also runs conv at ss_hot_3v0 and ff_hot_wcs at 1 MHz and 1.05 MHz, the loop's load sweep where passives cross the transistors, and powerdown_res; of these only the conversions named in ready_budget were run |

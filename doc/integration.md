@@ -5,18 +5,28 @@ the clock, the reference and the strap pin, what it draws, and what it does with
 missing or shorted. Every figure names the run that made it. Unless a line says otherwise, the
 runs simulate the sense core extracted from its drawn layout (Magic, capacitance only) and every
 other block as schematic with junction areas and the kit's wire loads, through
-`signoff sim signoff/mitre_strap.toml BENCH --corner CORNER` on commit {commit}.
+`signoff sim signoff/mitre_strap.toml BENCH --corner CORNER` on commit 90fc220 (the design of the clean-clone CI run in the README).
 
 ## Bias current
 
 IBIAS sets every DAC threshold, so each trip moves with it, while the strap currents do not.
 thresh with the bench's IBIAS source at 0.95 and 1.05 uA (`--at ibias=0.95u,1.05u`) gave:
 
-{ibias_table}
+| corner, IBIAS | trip1 | trip2 | trip3 | trip4 | trip5 | trip6 | trip7 (uA) |
+|---|---|---|---|---|---|---|---|
+| tt, 0.95 uA | 1.6711 | 3.3405 | 5.7223 | 9.7676 | 15.476 | 23.800 | 36.165 |
+| tt, 1.05 uA | 1.8462 | 3.6906 | 6.3228 | 10.794 | 17.104 | 26.303 | 39.969 |
+| ss_cold, 0.95 uA | 1.6710 | 3.3383 | 5.7176 | 9.7602 | 15.466 | 23.785 | 36.145 |
+| ss_cold, 1.05 uA | 1.8465 | 3.6886 | 6.3181 | 10.786 | 17.091 | 26.286 | 39.943 |
+| ff_hot, 0.95 uA | 1.6745 | 3.3413 | 5.7217 | 9.7689 | 15.483 | 23.812 | 36.182 |
+| ff_hot, 1.05 uA | 1.8497 | 3.6904 | 6.3217 | 10.795 | 17.110 | 26.317 | 39.990 |
 
-{ibias_sigma}
+Against the strap bounds and the trip sigmas of the sign-off's 30 mismatch samples at tt, the
+least margin at IBIAS 5 % off is 7.1 sigma (threshold 5, ss_cold, 0.95 uA), and every threshold
+keeps at least 7.1 sigma. An IBIAS error of 5 % either way therefore still leaves the 5 sigma the
+specification asks for; a larger error was not run.
 
-The IBIAS pin sits at {ibias_v} (reg, the IBIAS pin voltage at 107 kOhm, at tt, ss_cold and
+The IBIAS pin sits at 0.91 V at tt, 0.99 V at ss_cold and 0.83 V at ff_hot (reg, the IBIAS pin voltage at 107 kOhm, at tt, ss_cold and
 ff_hot). Your source must hold its current down to that voltage. The bench's source is a
 self-cascoded PMOS mirror from a supply at VDD.
 
@@ -24,7 +34,9 @@ self-cascoded PMOS mirror from a supply at VDD.
 
 The sequence counts clocks: the first decision is taken WAIT = 56 clocks after ENA rises, and each
 further threshold STEP = 3 clocks later. The start-up sets WAIT with CLK 5 % fast (1.05 MHz), so
-the clock may run up to 5 % fast. {clk_runs} A slower clock only lengthens the conversion: at
+the clock may run up to 5 % fast. With CLK at 1.05 MHz, VREF 1.386 V, 100 pF and the straps at the bounds of thresholds 7, 6, 1
+and 0, every code was right at the two crossings where the start-up is slowest, ss_hot_3v0 and
+ff_hot_wcs (conv, 16 runs), and at ss_cold and ff_hot with VREF at either end (conv, 32 runs). A slower clock only lengthens the conversion: at
 1 MHz EN to DONE is 60.3 to 78.3 us (conv at tt, ss_cold and ff_hot), and it scales with the
 period.
 
@@ -42,14 +54,25 @@ simulated.
 
 | case | code | DONE after EN | pin current | run |
 |---|---|---|---|---|
-{strap_rows}
+| open (1 GOhm) | 0, right | 78.3 us | 1.5 to 2.1 nA | conv, tt, ss_cold, ff_hot, 1 and 100 pF, VREF at either end |
+| shorted (1 Ohm) | 7 | 60.3 us | 453 uA (ss_cold) to 554 uA (ff_hot), 514 uA at tt | the same runs |
 
 Leakage onto RES adds to the strap current, and the first threshold is where it matters most.
-{leak}
+With the lowest trip1 of the sign-off (1.7587 uA at tt), 5 sigma of it (0.27 uA) and the
+highest current of a 1.21 MOhm strap (1.1921 uA), RES tolerates up to 0.30 uA of leakage to ground
+before the 1.21 MOhm straps lose their 5 sigma, and 0.21 uA with IBIAS 5 % low (thresh above).
 
 ## Supply currents
 
-{idd_table}
+| corner | VDD converting, 30.1 kOhm, less the strap current | VDD after DONE | VDDL after DONE |
+|---|---|---|---|
+| tt | 24.7 uA | 32 nA | 0.3 nA |
+| ss_cold | 24.2 uA | 35 nA | 0.06 nA |
+| ff_hot | 25.0 uA | 39 nA | 18 nA |
+
+These come from idd at each corner: the converting current is the average from EN to DONE, so it
+includes the start-up's slew path, and the currents after DONE are averaged 30 to 50 us after
+it, with EN still high.
 
 With EN low the analog is off exactly as after DONE (ENA low, every enable low), so VDD and VDDL
 draw what the 'after DONE' column gives; the logic's own leakage at VDDL is not in these runs,
@@ -60,8 +83,8 @@ which simulate strap_ctrl in Icarus.
 EN may fall at any time and must stay low for at least 10 us before it rises again. The row
 reenable runs EN low 1.2 us after DONE for 10 us and a second conversion, with both codes right at
 30.1 kOhm and 1.21 MOhm, 1 and 100 pF, at tt, ss_cold and ff_hot (bench reen). When ENA falls,
-ENHB pulls RES and the amplifier's tail to VSS: RES stays within {pd_mv} of VREF and falls below
-50 mV within {pd_low} (startup, rows powerdown_res and the printed pd_low_us).
+ENHB pulls RES and the amplifier's tail to VSS: RES stays within 2.14 mV of VREF and falls below
+50 mV within 1.7 us (startup, rows powerdown_res and the printed pd_low_us).
 
 ## Absolute maximum ratings
 
