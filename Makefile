@@ -85,7 +85,7 @@ signoff: all
 
 # doc/datasheet.md and its curves from the last `make signoff` (or CI) run and the records
 datasheet: build/venv/matplotlib.stamp
-	python3 tools/datasheet.py
+	python3 tools/datasheet.py $(if $(COMMIT),--commit $(COMMIT))
 	build/venv/bin/python tools/datasheet_plots.py
 
 build/venv/matplotlib.stamp: tools/datasheet-requirements.txt
