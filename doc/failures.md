@@ -382,6 +382,203 @@ With the second-cut amplifier, err_abs_mv at tt fell to 0.25 mV, and `signoff si
 res_error as not measured, as it once did rail_mv. The reg bench in signoff/mitre_strap.toml now
 gives as_printed = ["err_abs_mv"]; res_error is then met at 0.253 mV (signoff sim reg at tt).
 
+## reg_ota: a proportional PG sink rang at start-up
+The first slew path compared RES with VR in a PMOS pair sized 1:4 and mirrored the RES side's
+current above 0.7 uA, 33 times, into a sink from PG (10 uA at most). At ss cold with 1.21 MOhm
+and 1 pF, RES swung between 0.5 and 1.6 V for 20 us and peaked 365 mV above VREF (hand run of the
+startup deck, schematic, first-cut compensation). Cause: the sink's gain, about 80 uS, is ten
+times gm1, and at 1 pF Cc ties RES to PG, so a sink that pulls PG down first pulls RES down and
+turns itself further on. Fix: the sink moved off PG (the two entries below) and its gain came
+down.
+
+## reg_ota: a slew sink at PG stepped PG across Rz
+A sink from PG, tapered by a 250 kOhm degeneration in the detector pair, ran at 30.1 kOhm and
+100 pF as a relaxation: RES fell from 0.94 to 0.69 V between 5 and 6 us (ss cold, hand run).
+Cause: Cc's discharge current flows through Rz into PG, so when the sink stops, PG jumps up by
+the sink current times Rz (5 uA and 180 kOhm, 0.9 V), the pass turns off and the strap pulls RES
+down until the sink starts again. With the detector referred to VREF instead of VR, the sink
+also drove RES past VR while VR was still rising (57 mV at 1.21 MOhm and 1 pF). Fix: the sink
+draws from NZ, and the detector compares RES with VR.
+
+## reg_ota: a slew sink from NZ to VSS dragged a light RES down
+With the sink from NZ to VSS, the startup rows at 1.21 MOhm and 1 pF gave peak_mv = 180 at tt and
+289 at ff_hot (signoff sim ... startup --at vref=1.386, schematic, first-cut compensation). Cause:
+at 1 pF the sink's current comes out of RES through Cc, so RES stays near 0.2 V until the pass
+carries that current, and is then thrown past VR. Fix: the sink and its diode have their source
+on RES, so the charge taken off Cc returns to RES and RES moves only with the pass current: 1.0
+and 2.1 mV at the same points.
+
+## reg_ota: a narrow slew taper let PG's return lift RES
+With the sink tapering to zero at 50 mV of VR - RES (8 uA at most), 1.21 MOhm with 100 pF peaked
+at 18.8 mV at tt and 72 mV at ff_hot (signoff sim, first-cut compensation). Cause: while the sink
+runs, the pass carries the load's charging current, about 40 uA against 1.15 uA in regulation,
+so PG ends the slew about 0.6 V below its final level (ff hot). Only the OTA can raise PG, and
+while it does, RES follows PG through Cc. A taper from 0.36 to 0.18 V brought the peak to 6.3 mV.
+On the second-cut compensation (one 1 uA tail unit, Cc 22 pF) the same path gave 18, 65 and
+143 mV at ss cold, tt and ff hot, because the OTA now raises PG with 1 uA at most. The merged
+compensation with no slew path gives 12.1 mV at tt and 21.7 mV at ff hot at that point (hand
+runs of the startup deck, VREF 1.386 V). The sink is now 2 uA at most and tapers from 0.7 V to
+zero at 0.36 V: 11.9 and 22.7 mV, the same as without it. With Cc at 27 pF the peak is 13.5 mV
+at ff hot (VREF 1.386 V, signoff sim), inside the row by 0.5 mV. A stronger sink needs the OTA
+to raise PG faster than its 1 uA tail allows.
+
+## reg_ota: a PG pull-up against overshoot was on in regulation
+A second detector (PMOS pair, RES against VR, threshold 0.55 of a 1 uA tail) drove a 40 to 1
+mirror that sourced into PG once RES rose above VR. At ff hot with 1.21 MOhm and 100 pF it cut
+the start-up peak from 22.7 to 12.1 mV, but it also sourced 23 nA into PG in regulation and held
+RES 5.9 mV below VR (hand runs, second-cut compensation). With the threshold at 0.7 of the tail
+it still sourced 4 nA and the peak was back at 22.4 mV. Cause: the pair's systematic offset at
+ff hot is as large as the window between the 14 mV row and regulation. Not kept.
+
+## startup: the enable edge stalled at ff hot with the 8/4 follower
+With the start-up follower MST at 8/4, the weak MPU and the slew path, the two 1 pF runs of startup
+at ff hot with VREF 1.4 V stopped 6.5 ns after ENA with "timestep too small" (chgtol 1e-17); with
+VREF 1.386 V they ran. The same deck ran with any one of the old soft-start resistor, the follower
+at 8/20 or no slew sink. MST is back at 8/20, which costs under 1 us of ready time (ss cold,
+30.1 kOhm, 100 pF: 71.6 us against 70.3 us), and every startup run at tt, ss cold and ff hot runs.
+After the merge of Cc 27 pF the stall came back at 1.21 MOhm (ff hot, VREF 1.4 V, 1 pF). RSS of
+308 kOhm in place of 267 kOhm, or 50 fF more on DA, each let it run; RSS is now 308 kOhm (tau 2.2 us
+at ss cold), and every startup run at tt, ss cold and ff hot, both VREF ends at ff hot, runs.
+The stall has no cause found in the circuit: h-loop's amplifier alone runs at that point.
+
+## startup: the 30.1 kOhm end waits for the loop's small-signal settling
+On the first-cut compensation with the slew path, RES at 30.1 kOhm and 100 pF was within 70 mV of
+VREF 12 us after ENA (ss cold), and then settled with a time constant of about 9.5 us, where
+Cc / gm1 predicts 3.5 us; ready_us was 39.9 us against the 22 us that a 50 us conversion needs.
+The cause was not traced. On the second-cut compensation the loop crosses 0 dB at 22 to 29 kHz at
+ss cold (stab, both strap ends, 1 to 100 pF), a settling time constant of about 6 us, and the
+slew path hands over 0.36 V short of VR, so ready_us was 71.5 us at 30.1 kOhm and 100 pF (ss cold,
+VREF 1.386 V, signoff sim) with Cc 22 pF, against 88.1 us without the slew path (hand run of the
+startup deck). With Cc 27 pF it is 87.9 us, where the amplifier without the slew path is not
+ready before ENA falls. VR is within 3 mV of VREF 12 us after
+ENA at ss cold. Not fixed: a ready time of 22 us needs a faster loop, or an OTA that can raise PG
+as fast as the slew path lowers it.
+
+## startup: slower start-up with the lower gm1
+The second-cut compensation slews PG with 1 uA in place of up to 3 uA, so start-up got slower:
+settle 71.8 us and ready 87.3 us at tt, 30.1 kOhm and 1 pF, against 51.1 and 65.3 us in the
+first cut (startup by hand, same deck). The start-up slew path is to restore it; WAIT must be
+taken from the start-up after that change.
+
+## reg_ota: start-up overshoot grew with a faster tail
+With the tail raised to 2.5 uA (pair 4/20, Cc 31 pF, Rz 100 kOhm in ten segments), the start-up
+peak at 1.21 MOhm, 100 pF and VREF 1.386 V rose to 14.3 mV at tt and 24.7 mV at ff_hot, against
+12.1 and 21.7 mV with the 1 uA tail (signoff sim startup, schematic with the sense core
+extracted). Cause: at that load the soft start outruns the OTA, so RES climbs at the slew rate
+(0.08 V/us, tail over Cc) for most of the ramp, and the overshoot is set by how the loop leaves
+slewing, which is its phase margin there (47.4 deg at ff_hot). A smaller Cc (26 pF) made it
+33.0 mV at 43.4 deg. Fix: keep the 2.5 uA tail and lower gm1 instead, with Cc at 35 pF. At
+ff_hot the peak went from 16.4 mV (pair 4/20, Rz 115k, 52.4 deg) to 11.5 mV (3/20, Rz 131k,
+57.3 deg) and 6.0 mV (2/20, Rz 160k, 64.6 deg). The pair is 2.2/20 with Rz 10 x 940 um,
+because 2/20 left the tail only 103 mV of saturation at ss_cold, 3.0 V and VREF 1.386 V, and
+Rz had to come down to keep gm1 Rz below 0.8 at ff_hot_wcs (0.886 with 10 x 1010 um). It
+gives 9.6 mV at ff_hot with 60.2 deg, and gm1 Rz 0.78 at ff_hot_wcs.
+
+## reg_ota: tail bias of its own
+A tail of 2.5 uA copied from VBN would have the bias unit's VDSAT (0.27 V at ss_cold) whatever
+its width, and the narrow pair needs more VGS at 1.25 uA a side. Fix: the tail MT1 (50/1) is
+five times its own diode MB4 (10/1), fed with 0.5 uA by a half VBN unit (MB1) through a PMOS
+mirror (MB2, MB3). Near weak inversion the tail keeps 119 mV of saturation at ss_cold, 3.0 V and
+VREF 1.386 V. Doubling the W/L of MT1 and MB4 gained only 1.3 mV there, so the smaller pair was
+kept. The leg stops with VBN at power-down, and MPDT still holds TAIL. The margin is not held
+hot: at ss_hot_3v0 with VREF 1.386 V it is 68 mV (stab at the crossing, 1.21 MOhm, 100 pF),
+which is still open.
+
+## startup: the input pair limits the slew at 30.1 kOhm
+The 2.5 uA tail does not make the 30.1 kOhm start-up faster: settle 86.2 us at ss_cold, 1 pF
+and VREF 1.386 V (startup at ss_cold, schematic with the sense core extracted), and RES is still
+5.2 mV low at 101.9 us, so no ready time is printed (98.5 us at tt, 100 pF). Cause: the pair,
+sized for a low gm1, cannot pass the whole tail at VR = 1.386 V. In a run by hand of that point
+with pair 2.5/20, TAIL sat at 0.1 V for about 30 us while MN2 carried about 1.3 uA, so RES
+climbed at 0.037 V/us, and the approach that followed had a time constant near 13 us. At a
+fixed crossover the current the pair can pass is capped by its overdrive headroom, whatever the
+tail, so the OTA alone cannot reach the 0.1 V/us of the plan. The start-up slew path that
+bypasses the pair is still needed.
+
+## startup: the slew path on the 2.5 uA tail hands over too far from VR
+After the merge of the slew path (sink 2 uA at most, taper from 0.7 V to zero at 0.36 V of
+VR - RES) onto the 2.5 uA tail with Cc 35 pF, ready_us at ss_cold, VREF 1.386 V was 95.9 us at
+30.1 kOhm and 1 pF and 93.2 us at 100 pF (signoff sim startup, schematic with the sense core
+extracted). Cause: below the sink's threshold only the OTA's small-signal settling is left, with
+a time constant near 14 us at ss_cold (Cc / gm1 raised by the drop across Rz), so every 0.1 V of
+hand-over costs about 15 us. A lower threshold and a stronger sink shorten it, but the ff_hot
+peak at 1.21 MOhm and 100 pF, 9.5 mV with the merged path, rises fast with both (hand runs of the
+startup deck, VREF 1.386 V, RD length and sink ratio):
+
+| RD | sink | threshold | ff_hot peak | ss_cold ready, 30.1k, 1 pF |
+|----|------|-----------|-------------|----------------------------|
+| 1400 um | x4 | 0.36 V | 9.5 mV | 95.9 us |
+| 1000 um | x8 | 0.26 V | 10.4 mV | 87.4 us |
+| 800 um | x8 | 0.21 V | 12.1 mV | 85.1 us |
+| 600 um | x4 | 0.15 V | 11.5 mV | |
+| 400 um | x16 | 0.10 V | 74.4 mV | 70.4 us |
+| 300 um | x2 | 0.08 V | 13.5 mV | |
+
+The kept sizes are RD 1000 um (515 kOhm) and the sink x8 (MSK 8/2, 4 uA at most): ready 87.4 us
+at 30.1 kOhm, 1 pF and 53.2 us at 1.21 MOhm, 100 pF (ss_cold), ff_hot peak 10.4 mV. The 65 us that
+a 100 us conversion needs at 30.1 kOhm is still missed. It needs a threshold near 0.07 V at ss_cold,
+which the rppd threshold (0.5 uA through RD) cannot give without dropping as low at ff_hot.
+
+## startup: 30.1 kOhm not ready by 100 us at the hot crossings
+With the kept slew path (RD 515 kOhm, sink x8), the 30.1 kOhm runs at ss_hot_3v0 and ff_hot_wcs
+have no ready_us, although startup_settle is met (87.0 and 80.1 us at 1 pF, VREF 1.386 V, signoff
+sim crossings startup, schematic with the sense core extracted). At ff_hot_wcs RES is 0.40 V low
+20 us after ENA and then closes with a time constant of about 18 us, to 5.1 mV low at 101 us. At
+ss_hot_3v0 it is 7.3 mV low when ENA falls. Cause: the same small-signal tail as at ss_cold, slower
+hot, where gm1 is lowest and Rz highest (gm1 Rz 0.78 at ff_hot_wcs), and with the hand-over
+further from VR at res wcs, where RD and so the sink's threshold are highest. The 1.21 MOhm runs
+there are ready at 82.4 and 76.0 us (1 pF). Not fixed: a threshold that falls with temperature, or
+a faster loop, is needed.
+
+## reg_ota: a larger detector tail for a stronger slew sink
+Doubling the detector tail (MDT 8/20, 2 uA) with RD 515 kOhm and the sink x8 raises the sink to
+12 uA at most with the same slope near its threshold. It brought ready_us at ss_cold, 30.1 kOhm,
+1 pF to 82.8 us (87.4 us before) and at 1.21 MOhm, 100 pF to 48.8 us, but the ff_hot peak at
+1.21 MOhm and 100 pF rose to 17.2 mV (hand runs of the startup deck, VREF 1.386 V). Cause: the
+MDP2 side's VSG grows with the tail, so the threshold moves closer to VR. With the threshold
+moved back (MDT 8/20 with RD 720 kOhm, MDT 6/20 with RD 620 kOhm) the ff_hot peak was 10.3 and
+10.6 mV and ready_us 88.8 and 87.3 us, no better than the kept sizes: at this loop the ready time
+at 30.1 kOhm follows the threshold, and the ff_hot peak sets how low the threshold can go. Not kept.
+
+## reg_ota: a faster loop overshoots at 1.21 MOhm and 100 pF
+With the slew path merged onto the second-cut amplifier, the tail was raised to 3 uA (MT1 60/1,
+six times MB4) and the pair widened to bring gm1 towards the first cut, with Rz shortened to hold
+gm1 Rz and Cc at 35 pF. Pair 4.4/20 with Rz 10 x 500 um gave gm1 6.6 uS and 38.4 deg at ff hot,
+1.21 MOhm and 100 pF (stab, schematic), so loop_pm missed. Pair 3.6/20 with 10 x 620 um gave
+47.0 deg there and gm1 Rz 0.72 at ff_hot_wcs, and ready_us at ss cold fell to 68.0 us at
+30.1 kOhm and 61.6 us at 1.21 MOhm (100 pF, VREF 1.386 V), but RES overshot by 27.1 mV at ff hot,
+1.21 MOhm and 100 pF (startup, schematic). Cause: the overshoot there follows the loop's phase
+margin, not the slew path (the same run with the sink cut to a minimum device gave 21.8 against
+22.2 mV at pair 3.0/20), and RES rings at about 20 kHz, the crossover. At ff hot, 1.21 MOhm,
+100 pF the figures were:
+
+| pair | Rz segment | gm1 (uS) | gm1 Rz | phase margin (deg) | peak (mV) | ready (us) |
+|---|---|---|---|---|---|---|
+| 3.6/20 | 620 um | 6.05 | 0.54 | 47.0 | 27.1 | 75.0 |
+| 3.0/20 | 680 um | 5.55 | 0.54 | 50.3 | 22.2 | 76.4 |
+| 2.4/20 | 760 um | 4.98 | 0.54 | 54.3 | 17.0 | 63.4 |
+| 2.4/20 | 840 um | 4.98 | 0.60 | 56.3 | 14.0 | 64.1 |
+| 2.2/20 | 860 um | 4.77 | 0.59 | 57.5 | 13.0 | 65.7 |
+
+Fix: pair 2.2/20 on the 3 uA tail with Rz 10 x 860 um (gm1 Rz 0.78 at ff_hot_wcs). Cc cannot go
+above 35 pF and Rz cannot rise further within the gm1 Rz rule, so at 1.21 MOhm and 100 pF the
+crossover, and with it the 30.1 kOhm settling, stays near the second cut's. Not fixed: ready_us
+at 30.1 kOhm is 84.4 to 87.3 us at ss cold and 76.3 to 79.8 us at ff hot.
+
+## startup: a lower slew-path threshold buys little at 30.1 kOhm
+Halving the margin at which the sink stops (MDO 1.2/20 in place of 2/20, about 0.3 uA) took ready_us
+at ss cold, 30.1 kOhm and 100 pF from 84.6 to 79.9 us, and raised the overshoot at ff hot,
+1.21 MOhm and 100 pF from 13.0 to 14.6 mV, above the 14 mV row. Cause: below the hand-over the
+approach is the loop's small-signal settling, which the sink does not shorten. MDO stays 2/20.
+
+## reg_ota: the 3 uA tail loses saturation margin hot
+With pair 2.2/20 on 3 uA, MT1 keeps 100.2 mV of saturation at ss_cold (VREF 1.386 V, 174 kOhm
+and 1.21 MOhm), 90.0 mV at ss_cold_bcs and only 30.0 mV at ss_hot_3v0 (stab, schematic, VREF
+1.386 V), against 68 mV on the 2.5 uA tail. Cause: the narrow pair needs more VGS at 1.5 uA a side,
+and the tail's own VDSAT rises hot. Not fixed: a wider pair would give the headroom back, but it
+costs phase margin at ff hot, 1.21 MOhm and 100 pF (see the overshoot note above), so it needs a
+zero that tracks gm1 or a pair degenerated to hold gm1 while it passes the whole tail.
+
 ## reg_ota: every compensation that met gm1 Rz < 0.8 started up too slowly
 Three second-cut amplifiers held the loop with Rz in ten segments and gm1 Rz at 0.43 to 0.78 over
 every corner and crossing: pair 5/20 on a 1 uA tail with Cc 27 pF, pair 2.2/20 on a 2.5 uA tail
@@ -395,7 +592,9 @@ slew path hands over RES settles on the loop's own time constant of 7 to 14 us. 
 more gm1 overshot by 17 to 27 mV at ff_hot, and a lower hand-over threshold by 14.6 mV or more.
 Fix, for now: the first cut's amplifier (pair 2/10, gm1 7.2 uS) with its 200 kOhm Rz drawn in ten
 segments, the slew path, the power-down pull-downs, and a 3 uA tail from a low-VDSAT leg of its
-own for the headroom. loop_pm_range then holds at 42.2 deg worst (ss_cold, 174 kOhm, 3 pF), with
+own for the headroom. The slew path kept is its first form (an 8 uA sink tapering from 0.36 to
+0.18 V of VR - RES, RSS 267 kOhm, MST 8/20); where the slew-path and tail entries above say "now",
+they speak of the amplifier they were tried on. loop_pm_range then holds at 42.2 deg worst (ss_cold, 174 kOhm, 3 pF), with
 gm1 Rz at 1.28 to 1.32, and signoff/pending lists loop_second_cut. A zero that tracks gm1, or a
 pair that passes the whole tail at VR = 1.386 V while gm1 stays low, are the ways left.
 
