@@ -25,17 +25,18 @@ on the schematic.
      - Start-up slew: a weak-inversion input pair with the Miller capacitor sized for 100 pF
        slews at about 18 mV/us, so RES is far below VREF at the first compare.
      - high
-     - reg_ota pair long-L in strong inversion, tail 3 uA, Cc 25 pF; WAIT taken from the start-up
-       bench at ss cold: 52 clocks now (56 before the soft start of R3-3), so the first decision
-       reads CMPL 5 us after RES is ready at ss cold with 1.21 MOhm and 100 pF.
+     - reg_ota pair long-L in strong inversion, tail 3 uA, Cc 25 pF, and since DP2 a slew path
+       that bypasses the pair; WAIT taken from the start-up bench's latest ready time at ss cold
+       with CLK 5 % fast: 56 clocks (53.3 us at 30.1 kOhm, 1 pF), the first decision being
+       threshold 7's since the search runs down (DP1).
      - startup rows (peak_mv, settle_us) and the printed ready_us; convert rows at 107 kOhm and
        1.21 MOhm. Result: see the README's table.
    * - DR2
      - First compare: with dac = 0 during the wait, the comparator's NMOS diode is unbiased and
        the 1.21 MOhm straps read 1.
      - high
-     - dac = CODE_1 from ena and through the wait; STEP = 5 (R2-1), the decision uses CMPL
-       sampled 3 us after the DAC moved.
+     - the DAC holds a threshold code from ena and through the wait (threshold 7's since DP1),
+       and each decision uses CMPL sampled a full STEP (3 clocks) after the DAC moved.
      - convert rows at 1197.9, 1210 and 1222.1 kOhm; the logic bench (benches/logic) checks
        dac during the wait. Result at tt: every one of them reads 0.
    * - DR3
@@ -98,12 +99,13 @@ on the schematic.
      - high
      - The case held: 11 nA took 5.7 us. CMP is now clamped to the threshold of a replica
        inverter, the input mirrors are 4/20, and CMPL is read as sampled three clocks after the
-       DAC moved (STEP = 5; WAIT was 56 then, now 52: EN to DONE at most 89.3 us in conv). 11 nA
-       now decides in 3.7 us.
+       DAC moved (STEP = 5 then; DP1 now gives each decision a full STEP of 3 clocks). 11 nA
+       decided in 3.7 us.
      - rows trip_dynamic and trip_dynamic_mismatch (bench tdyn: each threshold stepped from
-       the previous code, pin current at the strap bounds either side, CMPL read at 2.95 us
-       after the step, nominal and 30 mismatch samples); icmp's own bench prints the decision
-       time at 11 nA. Result at tt: every decision right, slowest 1.1 us.
+       the next threshold's code down, pin current at the strap bounds either side, CMPL read
+       2.857 us after the step, STEP clocks at 1.05 MHz, nominal and 30 mismatch samples);
+       icmp's own bench prints the decision time at 11 nA. Result at ff_hot: every decision
+       right, slowest 1.68 us.
    * - R2-2
      - Rows the specification holds on the extracted core (RES error, sense error, phase margin)
        are judged on the schematic, in a configuration of kind models.
@@ -178,9 +180,9 @@ on the schematic.
      - medium
      - the cause was the series switch at the VREF end, which pulled VREF 50 mV within a
        nanosecond at the enable edge, not the rhigh resistor. RSS now stays on VREF and the
-       switches sit at the CSS end; RSS is rppd (668 kOhm, tau 4.0 us at tt, 4.8 us at ss cold)
-       and chgtol is at its default. WAIT is 52 clocks, taken from the start-up bench at
-       ss cold, 1.21 MOhm.
+       switches sit at the CSS end; RSS is rppd (668 kOhm then, 267 kOhm since DP2). chgtol went
+       back to its default; the drawn core later needed it tighter at the enable edge (R4-4
+       gives where it stands), and WAIT is now 56 clocks (DP2).
      - the conv CPU time and the CI wall time in the README.
    * - R3-4
      - doc/failures.md claimed that the kit draws one mismatch for all copies scaled by
