@@ -23,15 +23,12 @@ vexp expected 0 {expected}
 .save v(expected) v(done) v(code2) v(code1) v(code0) v(res) v(en) v(cmpl)
 
 .control
-* Tighten the charge tolerance through the enable edge alone: at the fast ENH edge Newton's
-* method fails at the default on some corners and netlists, and the rest runs at the default.
-option chgtol=1e-17
-stop when time > 8u
-tran 0.2u 120u
-option chgtol=1e-14
-delete all
+* ngspice's default charge tolerance (1e-14 C) lets Newton's method fail at the fast ENH edge on
+* some corners and netlists (the extracted core at ff_hot); 1e-15 C runs every one. An option set
+* before a resume never reaches the running analysis, so one value holds for the whole run.
+option chgtol=1e-15
 stop when v(done) > 0.9
-resume
+tran 0.2u 120u
 meas tran t_en when v(en) = 0.5 rise=1
 meas tran t_done when v(done) = 0.5 rise=1
 let t_done_us = (t_done - t_en) * 1e6

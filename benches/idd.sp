@@ -16,14 +16,11 @@ cload res 0 {cload}
 .save v(done) v(en) v(res) i(vdd) i(vddl)
 
 .control
-* Tighten the charge tolerance through the enable edge alone: at the fast ENH edge Newton's
-* method fails at the default on some corners and netlists.
-option chgtol=1e-17
-stop when time > 8u
+* ngspice's default charge tolerance (1e-14 C) lets Newton's method fail at the fast ENH edge on
+* some corners and netlists (the extracted core at ff_hot); 1e-15 C runs every one. An option set
+* before a resume never reaches the running analysis, so one value holds for the whole run.
+option chgtol=1e-15
 tran 0.1u 150u
-option chgtol=1e-14
-delete all
-resume
 meas tran t_en when v(en) = 0.5 rise=1
 meas tran t_done when v(done) = 0.5 rise=1
 

@@ -26,15 +26,12 @@ vexp expected 0 {expected}
 
 .control
 * run the first conversion to DONE
-* Tighten the charge tolerance through the enable and disable edges alone: at the fast ENH edges Newton's
-* method fails at the default on some corners and netlists, and the rest runs at the default.
-option chgtol=1e-17
-stop when time > 8u
-tran 0.2u 300u
-option chgtol=1e-14
-delete all
+* ngspice's default charge tolerance (1e-14 C) lets Newton's method fail at the fast ENH edge on
+* some corners and netlists (the extracted core at ff_hot); 1e-15 C runs every one. An option set
+* before a resume never reaches the running analysis, so one value holds for the whole run.
+option chgtol=1e-15
 stop when v(done) > 0.9
-resume
+tran 0.2u 300u
 let n = length(v(done)) - 1
 let t_first = time[n]
 let code_first = (v(code2)[n] gt 0.5) * 4 + (v(code1)[n] gt 0.5) * 2 + (v(code0)[n] gt 0.5)
@@ -50,13 +47,10 @@ let t_rise = t_fell + ten_low_c
 let t_rose = t_rise + 2e-9
 alter @ven[pwl] = [ 0 0 2.2e-6 0 2.202e-6 $&vddl_c $&t_fall $&vddl_c $&t_fell 0 $&t_rise 0 $&t_rose $&vddl_c ]
 
-* run on to the second DONE, after EN's second rise, tight through ENA's fall and rise again
-option chgtol=1e-17
+* run on past EN's second rise, while DONE is low, then to the second DONE
 delete all
-let t_tight = t_rose + 6e-6
-stop when time > $&t_tight
+stop when time > $&t_rose
 resume
-option chgtol=1e-14
 delete all
 stop when v(done) > 0.9
 resume

@@ -1,5 +1,5 @@
 reg: RES regulation over the straps, and the VREF pin while disabled
-.param vref=1.4 rstrap=107000 cload=100p
+.param vref=1.4 cload=100p
 .param vdd=3.3 vddl=1.2
 
 .include $ROOT/netlist/strap_analog.spice
@@ -16,43 +16,33 @@ xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
 .include $ROOT/benches/well.spice
 dwellarea 0 xana.xcore.x well_area area=60.57 pj=31.28
 dwelledge 0 xana.xcore.x well_edge area=1e-10 pj=14.4
-rstrap res 0 {rstrap}
+* The strap: Ohm's law on the value that VSEL picks, each nominal strap at -1 %, nominal and +1 %,
+* so that one DC sweep of VSEL (0 to 23) steps through all 24 and each starts from the last
+* solution; a fresh operating point needs gmin stepping and costs as much as a hundred such steps.
+vsel sel 0 0
+bstrap res 0 i = v(res) / pwl(v(sel), 0, 29799, 1, 30100, 2, 30401, 3, 44847, 4, 45300, 5, 45753,
++ 6, 69102, 7, 69800, 8, 70498, 9, 105930, 10, 107000, 11, 108070, 12, 172260, 13, 174000,
++ 14, 175740, 15, 297990, 16, 301000, 17, 304010, 18, 543510, 19, 549000, 20, 554490,
++ 21, 1197900, 22, 1210000, 23, 1222100)
 cload res 0 {cload}
 ccmpl cmpl 0 5f
 
 .control
-* every strap at nominal and +-1 %
-* Sweep each strap's three values in one DC run: a sweep starts each point from the last
-* solution, where a fresh operating point needs gmin stepping and takes three times as long.
-let worst = 0
-let offset_mv = 0
-let ibias_v = 0
-foreach r 30100 45300 69800 107000 174000 301000 549000 1210000
-  let nominal = $r
-  let low = $r * 0.99
-  let high = $r * 1.01
-  let step = $r * 0.01
-  dc rstrap $&low $&high $&step
-  if length(v(res)) ne 3
-    echo "reg: the sweep around $r Ohm gave no three points"
-    quit 1
-  end
-  let err = vecmax(abs(v(res) - v(vref)))
-  if err gt worst
-    let worst = err
-  end
-
-  * offset at the 107 kOhm strap, signed, for the mismatch samples
-  if nominal eq 107000
-    let offset_mv = (v(res)[1] - v(vref)[1]) * 1000
-    let ibias_v = v(ibias)[1]
-  end
+* every strap at nominal and +-1 %, in one sweep
+dc vsel 0 23 1
+if length(v(res)) ne 24
+  echo "reg: the sweep over the straps gave no 24 points"
+  quit 1
 end
-let err_abs_mv = worst * 1000
+let err_abs_mv = vecmax(abs(v(res) - v(vref))) * 1000
 echo "err_abs_mv = $&err_abs_mv"
+
+* offset at the 107 kOhm strap (point 10), signed, for the mismatch samples
+let offset_mv = (v(res)[10] - v(vref)[10]) * 1000
 echo "offset_mv = $&offset_mv"
 
 * IBIAS pin voltage, the compliance a bias source must give
+let ibias_v = v(ibias)[10]
 echo "ibias_v = $&ibias_v"
 
 * disabled: VREF must see no DC load

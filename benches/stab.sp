@@ -2,14 +2,14 @@ stab: regulation loop and replica sense loop, loop gain and phase margin
 .param vref=1.4 rstrap=1210000 cload=100p
 .param vdd=3.3 vddl=1.2
 
-.include $ROOT/netlist/strap_analog.spice
+.include $ROOT/benches/strap_probe.spice
 .include $ROOT/benches/fixture.spice
 
 * logic through a gate's resistance: enabled, DAC at the wait's code (152)
 vena ena_s 0 {vddl}
 rena ena_s ena 2k
 .include $ROOT/benches/wait_code.spice
-xana vdd vddl 0 vref ibias res ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_analog
+xana vdd vddl 0 vref ibias res resp ena d7 d6 d5 d4 d3 d2 d1 d0 cmpl strap_probe
 
 * the cascode's well at X, 7.06 x 8.58 um as drawn, to the substrate: the kit's n-well junction
 * capacitance (area and edge diodes of its n-well diode, which leak nothing); the extraction has none
@@ -20,14 +20,44 @@ rstrap res 0 {rstrap}
 cload res 0 {cload}
 ccmpl cmpl 0 5f
 
+* regulation loop probe between RES and reg_ota's RES input (Tian's method)
+vrprb resp res dc 0 ac 0
+irprb 0 res dc 0 ac 0
+
 * sense loop probe across the 30 ohm rsil between X and the sense OTA's input (Tian's method)
 vprb xana.xcore.xg xana.xcore.x dc 0 ac 0
 iprb 0 xana.xcore.x dc 0 ac 0
 
 .control
 
-* operating point of the regulator's amplifier
-op
+* regulation loop: Tian's probe at reg_ota's RES input, voltage then current injection.
+* (Driving VR and taking T = H / (1 - H), H = v(RES) / v(VR), read 42 deg where this reads 18 deg
+* and a current step into RES rings with a decrement of 16 deg: the pair's gate capacitance and
+* the detector couple VR and RES to other nodes near the crossover; doc/failures.md.)
+alter vrprb acmag = 1
+ac dec 40 10 100meg
+set rvplot = $curplot
+alter vrprb acmag = 0
+alter irprb acmag = 1
+ac dec 40 10 100meg
+alter irprb acmag = 0
+let rtv = -{$rvplot}.v(res) / {$rvplot}.v(resp)
+let rti = -(1 + i(vrprb)) / i(vrprb)
+let t = (rtv * rti - 1) / (rtv + rti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac f_reg when tdb = 0 fall=1
+meas ac ph_reg find tph at=f_reg
+* the margin is 180 deg plus the phase taken in (-360, 0]: the unwrapped phase can climb above 0
+* where the loop has a zero below its poles, and a loop of the wrong sign starts at +180 deg
+let ph_w = ph_reg - 360 * ceil(ph_reg / 360) * (ph_reg gt 0)
+let reg_pm_deg = 180 + ph_w
+let reg_fu_khz = f_reg / 1000
+echo "reg_fu_khz = $&reg_fu_khz"
+echo "reg_pm_deg = $&reg_pm_deg"
+
+* operating point of the regulator's amplifier, from the AC analysis's own operating point
+* (each ac computes one; a separate op would cost one more)
 let gm1 = @n.xana.xreg.xmn1.nsg13_hv_nmos[gm]
 * Rz is drawn as ten rsil segments
 let rz = @n.xana.xreg.xrz1.nr1[r_ac] + @n.xana.xreg.xrz2.nr1[r_ac] + @n.xana.xreg.xrz3.nr1[r_ac]
@@ -42,8 +72,9 @@ echo "rz_kohm = $&rz_kohm"
 echo "gm1_rz = $&gm1_rz"
 
 * saturation margin, VDS - VDSAT, of the tail and the mirror's output side
-let tail_sat_mv = (v(xana.xreg.tail) - @n.xana.xreg.xmt1.nsg13_hv_nmos[vdss]) * 1000
-let mirror_sat_mv = (v(vdd) - v(xana.pg) - @n.xana.xreg.xmp4.nsg13_hv_pmos[vdss]) * 1000
+* (the devices' own VDS: node vectors in this plot are small-signal)
+let tail_sat_mv = (@n.xana.xreg.xmt1.nsg13_hv_nmos[vds] - @n.xana.xreg.xmt1.nsg13_hv_nmos[vdss]) * 1000
+let mirror_sat_mv = (@n.xana.xreg.xmp4.nsg13_hv_pmos[vds] - @n.xana.xreg.xmp4.nsg13_hv_pmos[vdss]) * 1000
 echo "tail_sat_mv = $&tail_sat_mv"
 echo "mirror_sat_mv = $&mirror_sat_mv"
 
@@ -51,24 +82,6 @@ echo "mirror_sat_mv = $&mirror_sat_mv"
 let pd_leak_na = @n.xana.xreg.xmpdr.nsg13_hv_nmos[ids] * 1e9
 echo "pd_leak_na = $&pd_leak_na"
 
-* regulation loop: drive VR and take T = H / (1 - H), H = v(RES) / v(VR)
-* This holds while the OTA answers v(VR) - v(RES) alone: its two inputs must have the same gm
-* and its tail must reject their common mode. It neglects the OTA's common-mode gain and the
-* gate-drain capacitance that couples each input to a different node (NM, PG).
-alter vref acmag = 1
-ac dec 40 10 100meg
-let h = v(res) / v(xana.xreg.vr)
-let t = h / (1 - h)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac f_reg when tdb = 0 fall=1
-meas ac ph_reg find tph at=f_reg
-* a loop of the wrong sign starts at +180 degrees: take its phase from there, so its margin is negative
-let reg_pm_deg = 180 + ph_reg - 360 * (tph[0] gt 90)
-let reg_fu_khz = f_reg / 1000
-echo "reg_fu_khz = $&reg_fu_khz"
-echo "reg_pm_deg = $&reg_pm_deg"
-alter vref acmag = 0
 
 * sense loop: voltage, then current injection at the probe
 alter vprb acmag = 1

@@ -26,18 +26,12 @@ ccmpl cmpl 0 5f
 + v(xana.xreg.tail)
 
 .control
-* Tighten the charge tolerance through the enable and disable edges alone: at the fast ENH edges
-* Newton's method fails at the default on some corners and netlists.
+* ngspice's default charge tolerance (1e-14 C) lets Newton's method fail at the fast ENH edge on
+* some corners and netlists; at ff_hot this bench also stops at 1e-15 and 1e-17 C with 1 pF, and
+* 1e-18 C runs every corner. An option set before a resume never reaches the running analysis,
+* so one value holds for the whole run.
 option chgtol=1e-18
-stop when time > 8u
 tran 20n 122u
-option chgtol=1e-14
-delete all
-stop when time > 100u
-resume
-option chgtol=1e-18
-delete all
-resume
 let t_en = 2.001e-6
 let t_off = 102e-6
 

@@ -65,12 +65,12 @@ while i gt 0
     let from = codes[i + 1]
   end
   let to = codes[i]
+  * the sources and the strap are altered in place: a reset would rebuild the whole circuit
   let bit = 0
   while bit lt 8
     let la = floor(from / 2^bit) % 2 * vddl_c
     let lb = floor(to / 2^bit) % 2 * vddl_c
-    alterparam a{$&bit} = $&la
-    alterparam b{$&bit} = $&lb
+    alter @vb{$&bit}[pwl] = [ 0 $&la 1e-6 $&la 1.002e-6 $&lb ]
     let bit = bit + 1
   end
   let side = 0
@@ -82,8 +82,7 @@ while i gt 0
       let ipin = above[i] * 1e-6
     end
     let r = vref_c / ipin
-    alterparam rstrap = $&r
-    reset
+    alter rstrap = $&r
     tran 20n $&t_stop
     meas tran cmpl_at find v(cmpl) at=$&t_decide
     let got = cmpl_at gt (vddl_c / 2)

@@ -214,11 +214,15 @@ on the schematic.
        removing every ENB capacitor does not cure it, removing ENH's 5.1 fF to VSS alone does,
        and X moves 4 mV at that edge, so Newton's method fails at a 0.3 ns rail-to-rail edge and
        no coupling is to blame. Rz in segments later stalled startup at tt at chgtol 1e-16 in the
-       same way. Every configuration now runs at the simulator's default chgtol, and conv,
-       reen, startup, idd and the model's start-up run tighten it (1e-17 in conv, reen and idd, 1e-18 in the start-up runs) from the start to
-       8 us (the enable edge) and, where the run goes on past it, through the disable edge.
-     - every transient bench of both configurations at tt, ss_cold and ff_hot in the clean-clone
-       CI run; listed as chgtol_extracted while a deck needs the local setting.
+       same way. The decks that start or stop the analog were meant to tighten chgtol through
+       those edges alone, but an option set before a resume never reaches the running analysis
+       (doc/failures.md, "chgtol: the local setting never took effect"), so they ran tight
+       throughout. They now set one value for the whole run: conv, reen and idd 1e-15 (every
+       conversion at tt, ss_cold and ff_hot right, at half the CPU time of 1e-17), startup and
+       the model's start-up 1e-18 (ff_hot stalls at 1e-15 and 1e-17).
+     - conv (192 runs), reen (12) and startup (12) at tt, ss_cold and ff_hot by signoff sim on
+       this design, and the clean-clone CI run; listed as chgtol_extracted while a deck needs a
+       tolerance below the default.
    * - D1
      - The datasheet gave no IBIAS accuracy or compliance, CLK tolerance, VREF load at enable,
        open or shorted strap, RES leakage, currents over corners or with EN low, or absolute

@@ -60,6 +60,30 @@ foreach line [split $text \n] {
 }
 result "strap_analog instances match the leaves" [expr {[llength $wrong] == 0}] "($wrong)"
 
+# the stab bench's copy with reg_ota's input brought out: strap_analog's ports and instances once
+# RESP is taken out of its ports and read as RES in xreg; a copy with a changed line is told apart
+proc circuit_lines {text} {
+    set got {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
+            lappend got [string map {" RESP " " "} " $ports "]
+        } elseif {[regexp {^x\S+} $line]} {
+            if {[string match "xreg *" $line]} { set line [string map {" RESP " " RES "} $line] }
+            lappend got [string trim $line]
+        }
+    }
+    return $got
+}
+set fd [open [file join $root benches strap_probe.spice] r]
+set probe [read $fd]
+close $fd
+set want [circuit_lines $text]
+result "strap_probe is strap_analog with reg_ota's RES input on RESP" \
+    [expr {[circuit_lines $probe] eq $want && [llength $want] == 17 && [string match "*RESP PG*" $probe]}]
+set changed [string map {"xdiv VDD VSS ISR ISNS VBNC" "xdiv VDD VSS ISNS ISR VBNC"} $probe]
+result "strap_probe with a changed instance is told apart" \
+    [expr {$changed ne $probe && [circuit_lines $changed] ne $want}]
+
 # the drawn core's matching, read from its GDS: the drawn core passes, an off-centre replica
 # and a lost pass unit fail, and so does a GDS that is not there
 puts "sense_core layout"

@@ -31,14 +31,10 @@ let k = 0
 foreach r 30100 1210000
   let k = k + 1
   alter rstrap $r
-  * Tighten the charge tolerance through the enable edge alone: at the fast ENH edge Newton's
-  * method fails at the default on some corners and netlists.
+  * ngspice's default charge tolerance (1e-14 C) lets Newton's method fail at the fast ENH edge
+  * on some corners and netlists; 1e-18 C runs every corner, as in the startup bench
   option chgtol=1e-18
-  stop when time > 8u
   tran 20n 130u
-  option chgtol=1e-14
-  delete all
-  resume
   let half = vddl_c / 2
   meas tran t_ena when v(ena) = half rise=1
   meas tran v_end find v(res) at=130u

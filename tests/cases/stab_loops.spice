@@ -1,10 +1,12 @@
 * stab fake, two-pole loops
 
-.subckt strap_analog VDD VDDL VSS VREF IBIAS RES ENA D7 D6 D5 D4 D3 D2 D1 D0 CMPL
+.subckt strap_probe VDD VDDL VSS VREF IBIAS RES RESP ENA D7 D6 D5 D4 D3 D2 D1 D0 CMPL
 
-* build the regulation loop in an instance xreg, whose node vr the bench probes;
+* build the regulation loop in an instance xreg, whose input RESP the bench joins to RES by its
+* probe; the output divides 2:1 into the input's 1 Ohm load, so a is twice the loop gain and a
+* bench that used the voltage injection alone would read another loop;
 * a = sqrt((1 + 100^2) (1 + 1^2)) puts |T| = 1 at 100 kHz, margin 180 - 89.427 - 45 = 45.573 deg
-xreg VSS VREF RES stab_reg a=141.42843 fp1=1k fp2=100k polarity=1
+xreg VSS VREF RESP RES stab_reg a=282.85686 fp1=1k fp2=100k polarity=1
 
 * build the sense loop in an instance xcore, whose nodes x and xg the bench probes;
 * a = sqrt((1 + 200^2) (1 + 1/3)) puts |T| = 1 at 2 MHz, margin 180 - 89.714 - 30 = 60.286 deg
@@ -17,17 +19,17 @@ rbias IBIAS VSS 500k
 * PG for the mirror's operating point
 vpg PG VSS 2
 
-.ends strap_analog
+.ends strap_probe
 
-* RES = T (VR - RES) with T = a / ((1 + s / 2 pi fp1) (1 + s / 2 pi fp2))
-.subckt stab_reg VSS VREF RES a=1 fp1=1k fp2=100k polarity=1
+* RES = T (VR - RESP) with T = a / 2 / ((1 + s / 2 pi fp1) (1 + s / 2 pi fp2)), RESP joined to RES
+.subckt stab_reg VSS VREF RESP RES a=1 fp1=1k fp2=100k polarity=1
 
 * filter VREF into VR, 40 kHz, so a bench that takes VREF for VR reads a wrong loop
 rvr VREF vr 4meg
 cvr vr VSS 1p
 
 * amplify the error with the first pole
-gerr VSS n1 vr RES {polarity * 1m}
+gerr VSS n1 vr RESP {polarity * 1m}
 r1 n1 VSS {a * 1k}
 c1 n1 VSS {1 / (6.2831853 * fp1 * a * 1k)}
 
@@ -36,8 +38,10 @@ ebuf n2s VSS n1 VSS 1
 r2 n2s n2 10k
 c2 n2 VSS {1 / (6.2831853 * fp2 * 10k)}
 
-* drive RES without loss
-eout RES VSS n2 VSS 1
+* drive RES through 1 Ohm into the input's 1 Ohm, which the probe joins to RES
+eout n3 VSS n2 VSS 1
+rout n3 RES 1
+rin RESP VSS 1
 * give the bench the amplifier devices whose operating point it prints, off the loop
 vop op VSS 1.2
 xmn1 op op tail VSS sg13_hv_nmos w=5u l=20u ng=1 m=1

@@ -1,8 +1,7 @@
 * conv and idd fake, strap comparator
 
-* its ideal steps need the simulator's default charge tolerance; the sign-off's 1e-18 C,
-* set for the kit's resistor models, stalls the time step at every step of a B source
-.option chgtol=1e-14
+* its ideal steps run at the deck's own charge tolerance (1e-15 C); at 1e-18 C the time step
+* stalled at every step of a B source
 
 .subckt strap_analog VDD VDDL VSS VREF IBIAS RES ENA D7 D6 D5 D4 D3 D2 D1 D0 CMPL
 
@@ -20,8 +19,10 @@ bcode code VSS v = 128 * u(v(D7) - 0.5 * v(VDDL)) + 64 * u(v(D6) - 0.5 * v(VDDL)
 + + 32 * u(v(D5) - 0.5 * v(VDDL)) + 16 * u(v(D4) - 0.5 * v(VDDL)) + 8 * u(v(D3) - 0.5 * v(VDDL))
 + + 4 * u(v(D2) - 0.5 * v(VDDL)) + 2 * u(v(D1) - 0.5 * v(VDDL)) + u(v(D0) - 0.5 * v(VDDL))
 
-* raise CMPL while I(RES) / 16 exceeds the code's current, code x 15.625 nA; 10 ns edge
-bcmp cmp VSS v = v(VDDL) * u(i(vsen) / 16 - 15.625n * v(code))
+* raise CMPL while I(RES) / 16 exceeds the code's current, code x 15.625 nA, by 0.1 nA (0.6 % of
+* one unit), so that code 0 with RES held at VSS after DONE reads low rather than toggling on the
+* solver's noise around zero; 10 ns edge
+bcmp cmp VSS v = v(VDDL) * u(i(vsen) / 16 - 15.625n * v(code) - 0.1n)
 rcmp cmp CMPL 1k
 ccmp CMPL VSS 10p
 

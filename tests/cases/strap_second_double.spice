@@ -1,8 +1,7 @@
 * reen fake, sense gain doubled from 77 us on
 
-* its ideal steps need the simulator's default charge tolerance; the sign-off's 1e-18 C,
-* set for the kit's resistor models, stalls the time step at every step of a B source
-.option chgtol=1e-14
+* its ideal steps run at the deck's own charge tolerance (1e-15 C); at 1e-18 C the time step
+* stalled at every step of a B source
 
 .subckt strap_analog VDD VDDL VSS VREF IBIAS RES ENA D7 D6 D5 D4 D3 D2 D1 D0 CMPL
 

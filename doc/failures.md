@@ -613,13 +613,33 @@ stopped 6.5 ns after ENA ('timestep too small', trouble named at the X well junc
 chgtol = 1e-17 through the edge; 1e-18 ran it, in 30 s. The conv, reen and idd decks stay at
 1e-17, because the comparator fakes of their known-answer tests stall at 1e-18.
 
+## chgtol: the local setting never took effect
+conv, reen and idd set chgtol = 1e-17 until 8 us, stopped there, set 1e-14 and resumed;
+startup did the same at 1e-18. Counting the time points of conv at tt (30.1 kOhm, 100 pF) showed
+the DAC step after the wait still costing 765 points, as the enable edge did, and a run that
+set 1e-14 before its start took 2958 points against 4976. A test at the enable edge settled it:
+starting at 1e-17 and setting 1e-14 at 3 us gave the same 767 points in the edge as 1e-17
+throughout, and starting at 1e-14 and setting 1e-17 the same 240 as 1e-14 throughout; reltol
+behaved alike. ngspice copies its tolerances into the circuit when an analysis starts, and a
+resume does not copy them again. So every one of these decks ran at its tight value for the
+whole run, and the CPU figures and the earlier entries that credited the local setting (the
+entry on the drawn core's stall, the 18 s against 33 s of the entry below as it stood) were of
+decks at 1e-17 or 1e-18 throughout.
+The decks now set one value before the run. conv at 1e-15 for the whole run: all 192
+conversions of the sign-off grid at tt, ss_cold and ff_hot read the right code, EN to DONE within
+16 ns of the CI run of 90fc220 at 1e-17 (the interpolated DONE edge at code 2 at ff_hot), and
+the CPU time fell from 9737 s to 5088 s (summed over the runs, 8 at a time). reen reads both
+codes right at every corner at 1e-15. At the default 1e-14 conv still stops at ff_hot at
+4.50994 us ('timestep too small', trouble named at the X well junction) at every strap, and
+removing the well models' breakdown terms did not change it; 1e-15 runs them all. startup at
+ff_hot stops 6.5 ns after ENA at 1e-15 and at 1e-17 with 1 pF, runs at 1e-14 and 1e-16 there, so
+the stall is a matter of the time step's path and not of the tolerance's size; startup and the
+model's start-up keep 1e-18, at which every corner has run.
+
 ## chgtol and WAIT as they stand
-Every configuration runs at ngspice's default chgtol (1e-14). The decks that start or stop the
-analog tighten it through those edges alone, because Newton's method fails at the fast ENH edge
-on some corners and netlists: startup and the model's start-up run to 1e-18 until 8 us after
-their start and, in startup, from 100 us through the disable edge; conv, reen and idd to 1e-17
-until 8 us, and reen also from its first DONE through the second enable. A conversion at tt runs
-about twice as fast as at chgtol 1e-16 throughout (18 s against 33 s of CPU at 107 kOhm).
-WAIT is 56 clocks, from the start-up bench's latest ready time at ss_cold (53.3 us, 30.1 kOhm,
-1 pF, VREF 1.386 V) with CLK 5 % fast, and STEP is 3. DONE comes WAIT + 5 + 3 (7 - max(c, 1))
-clocks after EN for code c.
+The configurations give ngspice's default chgtol (1e-14). conv, reen and idd set 1e-15 for
+the whole run and startup and the model's start-up 1e-18, because Newton's method fails at the
+fast ENH edge at the default on some corners and netlists (the entry above). WAIT is 56 clocks,
+from the start-up bench's latest ready time at ss_cold (53.3 us, 30.1 kOhm, 1 pF, VREF 1.386 V)
+with CLK 5 % fast, and STEP is 3. DONE comes WAIT + 5 + 3 (7 - max(c, 1)) clocks after EN for
+code c.
