@@ -173,7 +173,10 @@ on the schematic.
      - row loop_pm_range (stab at every corner, 1, 3, 10, 30 and 100 pF, all eight straps).
        Schematic: 52.3 deg at tt, 47.0 deg at ss cold, 58.6 deg at ff hot; a finer sweep at
        ss cold found 46.4 deg at 4 pF, 174 kOhm, between the row's points. Tian's probe at the
-       pair's gate reads 1.1 deg higher at the low points.
+       pair's gate read 1.1 deg higher at the low points on the first cut. On the present
+       amplifier (slew path, tail leg, Rz in segments) the same probe at reg_ota's RES input
+       reads 17.5 deg where driving VR read 42.2 deg (R4-1); stab now reads the loop by the
+       probe, and the "none needed" above no longer stands.
    * - R3-3
      - CI time: chgtol = 1e-18, needed only by the rhigh soft-start resistor at the enable edge,
        doubles the time points of the 192 conversions.
@@ -250,16 +253,23 @@ on the schematic.
        174 kOhm, 3 pF: gm1 Rz = 1.39 to 1.56 puts the crossing on the PG pole and Rz's own RC.
        DP4: gm1 Rz is highest hot with high-resistance rsil.
      - high
-     - Partly mended. Rz is drawn in ten segments (10 x 1457 um) and reg_ota's tail is 3 uA from
-       a low-VDSAT leg of its own, which with the slew path (DP2) moves the dip to 42.2 deg at
-       ss_cold, 3 pF, 174 kOhm. gm1 Rz stays at 1.28 (ss_cold) to 1.32 (ff_hot), above the
-       plan's 0.8. Three compensations that meet the rule were built (1 uA tail with Cc 27 pF,
-       2.5 uA with Cc 35 pF, 3 uA with Cc 35 pF, gm1 Rz 0.43 to 0.78 everywhere, at least
-       51.5 deg at the worst point), and each left RES ready only 76 to 98 us after ENA at
-       30.1 kOhm, too late for a 100 us conversion (doc/failures.md). Listed as loop_second_cut.
-     - row loop_pm_range (stab, eight loads from 1 to 100 pF, all eight straps) at every corner:
-       worst 42.2 deg at ss_cold (12 of 64 points under 50 deg), 54.2 deg at ff_hot (schematic
-       with the sense core extracted, signoff sim stab at ss_cold and ff_hot).
+     - Not mended. Rz is drawn in ten segments (10 x 1457 um) and reg_ota's tail is 3 uA from
+       a low-VDSAT leg of its own; gm1 Rz stays at 1.28 (ss_cold) to 1.32 (ff_hot), above the
+       plan's 0.8. The Tian check of the worst point found that stab's method (drive VR, take
+       T = H / (1 - H)) misread the loop near its crossover: it gave 42.2 deg at ss_cold, 3 pF,
+       174 kOhm, where Tian's probe at reg_ota's RES input gives 17.5 deg, and a 100 nA step
+       into RES there rings at 1.16 MHz with a decrement for about 16 deg. stab now reads the
+       loop by Tian's probe (benches/strap_probe.spice brings the amplifier's RES input out), and
+       the locked loop_pm and the load-box row loop_pm_range are listed as missed. The three
+       compensations that met gm1 Rz < 0.8 (1 uA tail with Cc 27 pF, 2.5 uA with Cc 35 pF, 3 uA
+       with Cc 35 pF) were read by the old method too (51.5 deg and more) and left RES ready only
+       76 to 98 us after ENA at 30.1 kOhm. Shorter Rz segments alone (first try, doc/failures.md)
+       trade the mid-strap points against 1.21 MOhm with 100 pF. Listed as loop_second_cut.
+     - stab by Tian's probe at tt, ss_cold and ff_hot over the whole load box (signoff sim stab,
+       schematic with the sense core extracted): loop_pm_range 17.5 to 58.9 deg, 147 of 192
+       points under 40 deg; loop_pm 28.0 deg at ss_cold, 1 pF, 1.21 MOhm (3 of 12 points under
+       40 deg). The step into RES was a hand-run transient of the same deck, recorded in
+       doc/failures.md.
    * - R4-2
      - ENA falling lifted RES to 1.894 V at ss_cold (1 pF, 1.21 MOhm), decaying over about
        100 us through the strap.

@@ -28,14 +28,14 @@ any resistor in the signal path.
 
 <!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->
 
-From `signoff run` of 2026-12-24 06:31 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
+From `signoff run` of 2026-12-24 11:14 UTC (signoff/mitre_strap.toml OPEN, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
 
 | row | limit | worst | unit | where | status | view |
 |---|---|---|---|---|---|---|
-| res_error | at most 14 | 1.9203 | mV | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| res_error | at most 14 | 1.9204 | mV | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
 | res_offset_sigma | at most 4.667 | 2.3604 | mV | ff_hot, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
 | sense_error | at most 1.5 | 0.31997 | % | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| loop_pm | at least 40 | 58.725 | deg | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| loop_pm | at least 40 | 27.978 | deg | ss_cold cload=1p rstrap=1210000 | missed | transistors: sense core extracted, other blocks schematic |
 | sense_loop_pm | at least 40 | 71.721 | deg | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
 | startup_peak | at most 14 | 6.4819 | mV | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
 | startup_settle | at most 100 | 38.439 | us | ss_cold cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
@@ -64,7 +64,7 @@ From `signoff run` of 2026-12-24 06:31 UTC (signoff/mitre_strap.toml PASS, signo
 | flow_setup_slack | at least 0 | 598.07 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_hold_slack | at least 0 | 0.11 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_violations | at most 0 | 0 |  | tt | met | routed: OpenROAD, slow and fast Liberty |
-| loop_pm_range | at least 40 | 42.162 | deg | ss_cold cload=3p rstrap=174000 | met | transistors: sense core extracted, other blocks schematic |
+| loop_pm_range | at least 40 | 17.523 | deg | ss_cold cload=3p rstrap=174000 | missed | transistors: sense core extracted, other blocks schematic |
 | startup_rails | at most 200 | 38.663 | mV | ss_cold cload=100p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
 | powerdown_res | at most 14 | 2.1423 | mV | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
 | reenable | at least 1 | 1 |  | tt cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
@@ -85,14 +85,16 @@ The datasheet, doc/datasheet.md, has the same rows with their runs, the timing, 
 currents, the area and the curves; `make datasheet` writes both from the last sign-off run
 (build/signoff) and the records of make crossings and make mismatch.
 
-Run time and the last CI run: in the clean-clone run of 2026-12-24 05:38 to 06:31 UTC (commit 90fc220,
-empty HOME, `bash .ci/run`), `make test` passed (374 passed, 0 failed) in about 4 min,
-signoff/mitre_strap.toml ended SIGNOFF PASS in 2953 s (spec 44 of 44 in 2526 s, goals 8 of 8,
-faults 3 of 3 in 426 s) and signoff/sense_core.toml SIGNOFF PASS in 15 s; the whole run took
-53.4 min on 8 cores, against the specification's aim of 30 min (listed as ci_time). The last
-1.5 min of the faults overlapped the integration runs of doc/integration.md on 4 cores; the rest
-ran alone. The results block above comes from that run; the commits after 90fc220 change only
-documents.
+Run time and the last CI run: in the clean-clone run of 2026-12-24 10:40 to 11:14 UTC (commit 1bfe162,
+empty HOME, `bash .ci/run`, alone on the machine), `make test` passed (376 passed, 0 failed),
+signoff/mitre_strap.toml ended SIGNOFF OPEN in 1973 s (spec 42 of 44 in 1653 s, the two open
+rows being the regulation loop's margin, loop_pm and loop_pm_range, listed in signoff/pending;
+goals 8 of 8; faults 3 of 3 in 320 s) and signoff/sense_core.toml SIGNOFF PASS in 13 s; the whole
+run took 34.5 min on 8 cores, against the specification's aim of 30 min (listed as ci_time). The
+reader is not signed off: stab now reads the regulation loop by Tian's probe, and its margin is
+17.5 deg at the worst point of the load box (doc/failures.md, "stab: driving VR misread the
+regulation loop"). The results block above comes from that run; the commit after 1bfe162
+changes only documents.
 
 ## Pins
 

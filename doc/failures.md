@@ -636,6 +636,55 @@ ff_hot stops 6.5 ns after ENA at 1e-15 and at 1e-17 with 1 pF, runs at 1e-14 and
 the stall is a matter of the time step's path and not of the tolerance's size; startup and the
 model's start-up keep 1e-18, at which every corner has run.
 
+## stab: driving VR misread the regulation loop
+stab drove VREF and took the loop gain as T = H / (1 - H), H = v(RES) / v(VR), which holds only
+while reg_ota answers v(VR) - v(RES) alone. The check of the worst point by Tian's probe, a
+voltage in series from RES to reg_ota's RES input and a current into RES (a copy of
+strap_analog with that input brought out, now benches/strap_probe.spice), read 17.5 deg at
+ss_cold, 174 kOhm, 3 pF and 1.10 MHz where stab read 42.2 deg at 1.06 MHz. A transient of the
+same deck with a 100 nA step into RES (10 ns edge, 5 ns steps, run by hand) settled it: RES
+rings at 1.16 MHz (peaks +3.37, -0.83, +1.79, +0.06, +1.10 mV about the new level) with a
+half-cycle ratio of about 0.64, a damping ratio of 0.145, which a second-order loop has at about
+16 deg of margin. The long-L pair's gate capacitance and the slew detector couple VR and RES to
+other nodes near the crossover, which the old formula neglected. stab now reads the loop by
+Tian's probe, and its fakes join their amplifier's input to RES across the probe with a 2:1
+divider, so that a bench that used the voltage injection alone reads 80.9 deg at 119.4 kHz
+against the known 45.573 deg at 100 kHz. By the probe, at tt, ss_cold and ff_hot, loop_pm_range
+is 17.5 to 58.9 deg (147 of 192 points under 40 deg, worst at 3 pF and 174 kOhm) and the locked
+loop_pm 28.0 deg at ss_cold, 1 pF, 1.21 MOhm (signoff sim stab, sense core extracted). Every
+margin quoted earlier from stab, the three second-cut compensations' included, was of the old
+method.
+
+## reg_ota: shorter Rz segments alone (first try at the margin by Tian's probe)
+The ten Rz segments cut from 1457 um to 1020, 728 and 400 um each (Rz about 0.7, 0.5 and 0.27
+times), in the netlist only, stab by Tian's probe at ss_cold and ff_hot at 1, 3, 10 and 100 pF
+and 30.1 k, 174 k and 1.21 MOhm: the worst point at ss_cold went from 17.5 deg (174 kOhm, 3 pF)
+to 26.5, 35.7 and 38.7 deg, and at ff_hot from 21.6 to 30.5, 39.1 and 32.1 deg; at 400 um every
+point at 1 to 10 pF has 51 deg or more, but 1.21 MOhm with 100 pF falls to 38.7 deg at ss_cold and
+32.1 deg at ff_hot (49.1 deg at 1457 um), where the zero of Rz and Cc no longer helps the load
+pole. Rz alone does not reach 40 deg everywhere; the schematic keeps 1457 um, and the
+compensation (Rz with Cc or gm1) is redone under loop_second_cut.
+
+## CI time: where a run's time goes
+A perf profile of conv at tt put 70 % of the time in the PSP model's evaluation: the time of a
+run is its Newton iterations times 291 PSP devices, 135 of them in the nine level shifters. The
+points of a conversion sit at its edges (about 770 at the enable edge and at each DAC step at
+chgtol 1e-17, 240 at 1e-14, 30 a clock period in between), so the chgtol that never relaxed
+(the entry above) cost a factor of 1.7 to 2. Operating points cost more than sweep points: one
+takes 1100 to 2300 iterations (the direct Newton attempt fails after itl1 = 500, then dynamic
+gmin stepping to 1e-15) and 1.1 to 3.4 s at tt, so the DC and AC benches went by their count of
+operating points: reg now sweeps all 24 straps in one DC sweep of an index (the strap is Ohm's
+law on the value it picks; the same err_abs_mv, offset_mv and ibias_v to five digits at tt,
+ss_cold and ff_hot and in three mismatch samples, 5 to 9 s a run against 21 s), tdyn alters
+its strap and DAC sources in place where a reset rebuilt the circuit (0.68 s each, 14 a run; the
+same decide times to six digits at the three corners), and stab reads the amplifier's operating
+point from its first AC analysis. The idd known-answer test took 1.6 to 2.9 min because the fake
+comparator toggled on the solver's noise at code 0 with RES held at VSS after DONE (10,000 time
+points a microsecond); an offset of 0.1 nA (0.6 % of one unit) stops it, and make test went
+from 5.7 to 1.4 min. itl1 = 100 would save 400 iterations an operating point with the same
+solution (five decks at three corners); it was not taken, since the configurations' itl1 = 500
+mends an earlier operating-point failure and only a whole CI run could show it safe.
+
 ## chgtol and WAIT as they stand
 The configurations give ngspice's default chgtol (1e-14). conv, reen and idd set 1e-15 for
 the whole run and startup and the model's start-up 1e-18, because Newton's method fails at the
