@@ -10,17 +10,16 @@ tdyn: decisions in time, each threshold stepped down from the one above at the s
 .include $ROOT/netlist/strap_analog.spice
 .include $ROOT/benches/fixture.spice
 
-* DAC bits through a gate's resistance, each stepping from level a to level b at 1 us
-.param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0 a6=0 a7=0
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
-vb0 d0s 0 pwl(0 {a0} 1u {a0} 1.002u {b0})
-vb1 d1s 0 pwl(0 {a1} 1u {a1} 1.002u {b1})
-vb2 d2s 0 pwl(0 {a2} 1u {a2} 1.002u {b2})
-vb3 d3s 0 pwl(0 {a3} 1u {a3} 1.002u {b3})
-vb4 d4s 0 pwl(0 {a4} 1u {a4} 1.002u {b4})
-vb5 d5s 0 pwl(0 {a5} 1u {a5} 1.002u {b5})
-vb6 d6s 0 pwl(0 {a6} 1u {a6} 1.002u {b6})
-vb7 d7s 0 pwl(0 {a7} 1u {a7} 1.002u {b7})
+* DAC bits through a gate's resistance, each stepping at 1 us in a 2 ns edge; the control section
+* writes each source's levels before and after the step into its pwl
+vb0 d0s 0 pwl(0 0 1u 0 1.002u 0)
+vb1 d1s 0 pwl(0 0 1u 0 1.002u 0)
+vb2 d2s 0 pwl(0 0 1u 0 1.002u 0)
+vb3 d3s 0 pwl(0 0 1u 0 1.002u 0)
+vb4 d4s 0 pwl(0 0 1u 0 1.002u 0)
+vb5 d5s 0 pwl(0 0 1u 0 1.002u 0)
+vb6 d6s 0 pwl(0 0 1u 0 1.002u 0)
+vb7 d7s 0 pwl(0 0 1u 0 1.002u 0)
 rd0 d0s d0 2k
 rd1 d1s d1 2k
 rd2 d2s d2 2k

@@ -150,7 +150,7 @@ The drawn sense core (layout/sense_core.py).
 | convert_time_stretch | the specification's stretch of 50 us from EN to DONE is missed (a stretch row, printed, gating nothing): EN to DONE is 60.3 to 78.3 us at tt, ss_cold and ff_hot (conv by signoff sim at the strap extremes' bounds, sense core extracted, other blocks schematic), set by WAIT = 56 clocks from the start-up's ready time; the attempts to start up in 22 us (a stronger slew sink, three second-cut amplifiers, a faster loop) are recorded with their figures in doc/failures.md, and none started up faster than 40 us without overshooting the RES window |
 | sense_core_well | tool: Magic's extraction of the drawn core gives the cascode's n-well (at X, 7.06 x 8.58 um) no junction to the substrate (X to VSS is 4.4 fF, all wiring), so every bench that reads the sense loop adds the junction capacitance of the kit's n-well diode (ddnwpsub, area and edge terms typed into benches/well.spice, 60.57 um2 and 31.28 um) on X by hand; the well's leakage to the substrate is left out, and the extracted netlist alone would miss about 10 to 19 fF on X |
 | mismatch_record | the committed record of make mismatch has 10 fixed-seed samples a corner, not the 200 asked for: 10 samples took 33.6 min on 2 cores, so 200 need about 11 h on 2 cores or 3 h on 8, and that run was not made; its trip sigmas and margins (9.7 sigma and more, schematic) stand beside the sign-off's 30-sample rows until it is; the record was also made (2026-12-23 09:53 UTC, schematic) before reg_ota's soft start moved to rppd and WAIT became 52, and on the schematic of the sense core, not its extracted layout, so it is of an earlier design; since then reg_ota and the sequence have changed (the second cut), so the record is older still |
-| chgtol_extracted | the configurations give ngspice's default chgtol, but the decks that start or stop the analog set a tighter one for their whole run: conv, reen and idd 1e-15, startup and the model's start-up 1e-18 (the earlier local setting through the edges alone never took effect: an option set before a resume does not reach the running analysis, doc/failures.md); at the default, conv stops at the ENH edge at ff_hot at every strap ('timestep too small', trouble named at the X well junction), and startup at ff_hot stops at 1e-15 and 1e-17 with 1 pF but not at 1e-14 or 1e-16, so the stall follows the time step's path; moving ENB's track away from GC (1.82 to 0.54 fF) and dropping the well models' breakdown terms did not cure it; the cause at that edge is not found |
+| chgtol_extracted | the configurations give ngspice's default chgtol, but the decks that start or stop the analog set a tighter one for their whole run: conv, reen and idd 1e-15, startup and the model's start-up 1e-18 (the earlier local setting through the edges alone never took effect: an option set before a resume does not reach the running analysis, doc/failures.md); at the default, conv stops at the ENH edge at ff_hot at every strap ('timestep too small', trouble named at the X well junction), and startup at ff_hot with 1 pF stops at 1e-15 and 1e-17 but runs at 1e-16 (and at 1e-14 once the well models' breakdown terms were dropped, which did not help at 1e-15 or 1e-17), so the stall follows the time step's path; moving ENB's track away from GC (1.82 to 0.54 fF) and dropping the well models' breakdown terms did not cure it; the cause at that edge is not found |
 | ci_time | the specification's CI aim of 30 min is missed: the clean-clone bash .ci/run of 1bfe162 took 34.5 min on 8 cores, down from 53.4 min (make test about 1.5 min, signoff/mitre_strap.toml 1973 s with its spec stage 1653 s and its faults 320 s, signoff/sense_core.toml 13 s); summed run time of the spec stage: conv 6393 s (192 runs), stab 1687 s (192), tdyn 1620 s (33), thresh 889 s (33), reen 600 s (12), reg 486 s (96), startup 366 s (12), sense 163 s (6), besides the model, logic and flow commands; the levers taken were one chgtol a run (the local tightening had never taken effect), reg in one DC sweep, tdyn without resets and the idd fake's comparator (doc/failures.md, 'CI time: where a run's time goes'); left: a 50 us conversion (convert_time_stretch), itl1 = 100 (400 iterations an operating point), and the conversions' edges, which cost most of conv's time points |
 | area_table | the datasheet's area table (design review DR10) gives only the drawn sense core (8324.6 um2) and what the schematics fix: reg_ota's Cc (cap_cmim 129 x 129 um, 16641 um2) and CSS (63 x 63 um, 3969 um2), and the routed strap_ctrl (the flow's 138 x 138 um block); the other blocks are not drawn, so their area is not known |
 | loop_second_cut | the plan's second cut of the regulation loop is not met: Rz is drawn in ten segments, but read by Tian's probe at reg_ota's RES input the loop has 17.5 to 58.9 deg over the load box (loop_pm_range) and 28.0 deg at the locked points (loop_pm), with gm1 Rz 1.28 to 1.32 against the plan's 0.8; the earlier figures (42.2 deg worst) came from stab's former method, which misread the loop near its crossover, and so did the margins of 51 to 72 deg given for the three compensations that met gm1 Rz < 0.8 and started up too slowly (76 to 98 us at 30.1 kOhm, doc/failures.md); shorter Rz segments alone trade the mid-strap points against 1.21 MOhm with 100 pF (first try, doc/failures.md); the Tian check of the worst point that the plan asked for was run, and it moved into stab |

@@ -632,7 +632,8 @@ the CPU time fell from 9737 s to 5088 s (summed over the runs, 8 at a time). ree
 codes right at every corner at 1e-15. At the default 1e-14 conv still stops at ff_hot at
 4.50994 us ('timestep too small', trouble named at the X well junction) at every strap, and
 removing the well models' breakdown terms did not change it; 1e-15 runs them all. startup at
-ff_hot stops 6.5 ns after ENA at 1e-15 and at 1e-17 with 1 pF, runs at 1e-14 and 1e-16 there, so
+ff_hot stops 6.5 ns after ENA at 1e-15 and at 1e-17 with 1 pF and runs at 1e-16 there (and at
+1e-14 with the well models' breakdown terms dropped, which did not help at 1e-15 or 1e-17), so
 the stall is a matter of the time step's path and not of the tolerance's size; startup and the
 model's start-up keep 1e-18, at which every corner has run.
 
