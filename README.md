@@ -93,8 +93,10 @@ goals 8 of 8; faults 3 of 3 in 320 s) and signoff/sense_core.toml SIGNOFF PASS i
 run took 34.5 min on 8 cores, against the specification's aim of 30 min (listed as ci_time). The
 reader is not signed off: stab now reads the regulation loop by Tian's probe, and its margin is
 17.5 deg at the worst point of the load box (doc/failures.md, "stab: driving VR misread the
-regulation loop"). The results block above comes from that run; the commit after 1bfe162
-changes only documents.
+regulation loop"). The results block above comes from that run. Of the commits after 1bfe162, one (565613f) also
+changes a bench: tdyn's DAC sources lost their unused level parameters, with the same decide
+times at tt (signoff sim tdyn) and tdyn's known-answer tests passing; the whole CI has not run
+it. The others change only documents.
 
 ## Pins
 
