@@ -76,6 +76,16 @@ C {lab_pin.sym} 870 -530 0 1 {name=l620 lab=NZ}
 C {sg13g2_pr/cap_cmim.sym} 1000 -180 0 0 {name=CC model=cap_cmim w=129u l=129u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -210 0 1 {name=l31 lab=NZ}
 C {lab_pin.sym} 1000 -150 0 1 {name=l32 lab=RES}
+T {RC damper Cf 4.5 pF in series with Rf 51k, PG to RES: above the Rz Cc zero, Rz isolates PG from Cc and the pass stage with Rz around it rang near 1 MHz at light loads (17.5 deg by Tian's probe at 3 pF, 174k); through Cf and Rf PG follows RES there, 42.9 deg or more over the load box; a larger Cf slows the slew and overshoots at 1.21M, 100 pF} 1100 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -180 0 0 {name=RF w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -210 0 1 {name=l701 lab=PG}
+C {lab_pin.sym} 1200 -150 0 1 {name=l702 lab=NF}
+C {sg13g2_pr/cap_cmim.sym} 1300 -180 0 0 {name=CF model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -210 0 1 {name=l703 lab=NF}
+C {lab_pin.sym} 1300 -150 0 1 {name=l704 lab=RES}
+C {sg13g2_pr/cap_cpara.sym} 1740 400 0 0 {name=CW14 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1740 370 0 1 {name=l705 lab=NF}
+C {lab_pin.sym} 1740 430 0 1 {name=l706 lab=VSS}
 T {soft start: RSS stays on VREF and the switches sit at CSS, so enabling moves no switched charge through the VREF pin; while off RSS carries no current; switches 1/0.5, some kOhm against 267k} 800 -80 0 0 0.2 0.2 {}
 T {RSS rppd 1040 sq, 267k into CSS 6 pF: tau 1.6 us at tt, 1.9 us at ss cold, so VR is ahead of RES while the slew path runs; enabling draws VREF/RSS, 4 to 6 uA, from VREF} 800 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MSN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -161,8 +171,8 @@ C {lab_pin.sym} 2260 -230 0 1 {name=l309 lab=VDD}
 C {lab_pin.sym} 2220 -200 0 0 {name=l310 lab=DB}
 C {lab_pin.sym} 2260 -170 0 1 {name=l311 lab=DS}
 C {lab_pin.sym} 2260 -200 0 1 {name=l312 lab=VDD}
-T {degeneration 360k: the RES side carries under half the tail at balance; the sink tapers from about 0.36 V of VR - RES to zero at 0.18 V, because a narrower taper let PG's return lift RES past the window (1.21M, 100 pF)} 1800 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1840 0 0 0 {name=RD w=0.5u l=700u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {degeneration 508k (rppd, 2000 sq): the RES side carries under half the tail at balance; the sink is off below 0.46 V of VR - RES and sinks 1 uA at 0.53 V, 4 uA at 0.76 V (DC at tt, PG held at 2.9 V), since with the RC damper on PG a later hand-over let RES overshoot the window at 1.21M, 100 pF} 1800 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1840 0 0 0 {name=RD w=0.5u l=1000u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1840 -30 0 1 {name=l313 lab=DS}
 C {lab_pin.sym} 1840 30 0 1 {name=l314 lab=DR}
 T {PMOS pair, works from VR = RES = 0 at enable} 2000 -80 0 0 0.2 0.2 {}
@@ -176,8 +186,8 @@ C {lab_pin.sym} 2260 -30 0 1 {name=l319 lab=DS}
 C {lab_pin.sym} 2220 0 0 0 {name=l320 lab=VR}
 C {lab_pin.sym} 2260 30 0 1 {name=l321 lab=VSS}
 C {lab_pin.sym} 2260 0 0 1 {name=l322 lab=VDD}
-T {threshold 0.5 uA: only the RES side's excess reaches the diode; diode and sink sit on RES} 1800 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 200 0 0 {name=MDO l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {threshold 0.625 uA (2.5/20 against the 4/20 unit of 1 uA): only the RES side's excess reaches the diode; diode and sink sit on RES} 1800 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 200 0 0 {name=MDO l=20u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 170 0 1 {name=l323 lab=DA}
 C {lab_pin.sym} 1820 200 0 0 {name=l324 lab=VBN}
 C {lab_pin.sym} 1860 230 0 1 {name=l325 lab=VSS}

@@ -27,7 +27,7 @@ on the schematic.
      - high
      - reg_ota pair long-L in strong inversion, tail 3 uA, Cc 25 pF, and since DP2 a slew path
        that bypasses the pair; WAIT taken from the start-up bench's latest ready time at ss cold
-       with CLK 5 % fast: 56 clocks (53.3 us at 30.1 kOhm, 1 pF), the first decision being
+       with CLK 5 % fast: 65 clocks (61.05 us at 30.1 kOhm, 1 pF), the first decision being
        threshold 7's since the search runs down (DP1).
      - startup rows (peak_mv, settle_us) and the printed ready_us; convert rows at 107 kOhm and
        1.21 MOhm. Result: see the README's table.
@@ -176,7 +176,8 @@ on the schematic.
        pair's gate read 1.1 deg higher at the low points on the first cut. On the present
        amplifier (slew path, tail leg, Rz in segments) the same probe at reg_ota's RES input
        reads 17.5 deg where driving VR read 42.2 deg (R4-1); stab now reads the loop by the
-       probe, and the "none needed" above no longer stands.
+       probe, and the "none needed" above no longer stands; with the RC damper on PG (R4-1)
+       the load box holds 42.9 deg at its worst point (ff_hot, 1.21 MOhm, 6 pF, hand runs of stab).
    * - R3-3
      - CI time: chgtol = 1e-18, needed only by the rhigh soft-start resistor at the enable edge,
        doubles the time points of the 192 conversions.
@@ -185,7 +186,7 @@ on the schematic.
        nanosecond at the enable edge, not the rhigh resistor. RSS now stays on VREF and the
        switches sit at the CSS end; RSS is rppd (668 kOhm then, 267 kOhm since DP2). chgtol went
        back to its default; the drawn core later needed it tighter at the enable edge (R4-4
-       gives where it stands), and WAIT is now 56 clocks (DP2).
+       gives where it stands), and WAIT is now 65 clocks (DP2, R4-1).
      - the conv CPU time and the CI wall time in the README.
    * - R3-4
      - doc/failures.md claimed that the kit draws one mismatch for all copies scaled by
@@ -253,23 +254,25 @@ on the schematic.
        174 kOhm, 3 pF: gm1 Rz = 1.39 to 1.56 puts the crossing on the PG pole and Rz's own RC.
        DP4: gm1 Rz is highest hot with high-resistance rsil.
      - high
-     - Not mended. Rz is drawn in ten segments (10 x 1457 um) and reg_ota's tail is 3 uA from
-       a low-VDSAT leg of its own; gm1 Rz stays at 1.28 (ss_cold) to 1.32 (ff_hot), above the
-       plan's 0.8. The Tian check of the worst point found that stab's method (drive VR, take
-       T = H / (1 - H)) misread the loop near its crossover: it gave 42.2 deg at ss_cold, 3 pF,
+     - Mended in part. The Tian check of the worst point found that stab's method (drive VR,
+       take T = H / (1 - H)) misread the loop near its crossover: 42.2 deg at ss_cold, 3 pF,
        174 kOhm, where Tian's probe at reg_ota's RES input gives 17.5 deg, and a 100 nA step
-       into RES there rings at 1.16 MHz with a decrement for about 16 deg. stab now reads the
-       loop by Tian's probe (benches/strap_probe.spice brings the amplifier's RES input out), and
-       the locked loop_pm and the load-box row loop_pm_range are listed as missed. The three
-       compensations that met gm1 Rz < 0.8 (1 uA tail with Cc 27 pF, 2.5 uA with Cc 35 pF, 3 uA
-       with Cc 35 pF) were read by the old method too (51.5 deg and more) and left RES ready only
-       76 to 98 us after ENA at 30.1 kOhm. Shorter Rz segments alone (first try, doc/failures.md)
-       trade the mid-strap points against 1.21 MOhm with 100 pF. Listed as loop_second_cut.
-     - stab by Tian's probe at tt, ss_cold and ff_hot over the whole load box (signoff sim stab,
-       schematic with the sense core extracted): loop_pm_range 17.5 to 58.9 deg, 147 of 192
-       points under 40 deg; loop_pm 28.0 deg at ss_cold, 1 pF, 1.21 MOhm (3 of 12 points under
-       40 deg). The step into RES was a hand-run transient of the same deck, recorded in
-       doc/failures.md.
+       into RES there rang at 1.16 MHz; stab now reads the loop by Tian's probe
+       (benches/strap_probe.spice brings the amplifier's RES input out). The ringing is the pass
+       stage inside Rz (above the Rz Cc zero, Rz isolates PG from Cc), not gm1 Rz: a 1.5 uA tail
+       with gm1 Rz 0.53 still gave 36.2 deg, and shorter Rz loses the zero that holds 1.21 MOhm
+       with 100 pF (doc/failures.md). The fix is an RC damper from PG to RES (Cf 4.5 pF, cap_cmim
+       55 x 55 um, in series with Rf 51 kOhm, rppd), with the slew path's hand-over moved from
+       0.23 to 0.46 V of VR - RES (RD 1000 um, MDO 2.5/20) so that the damper's load on PG does
+       not let RES overshoot at 1.21 MOhm and 100 pF; the step into RES now peaks once and decays
+       without ringing. Not met: the plan's 50 deg and gm1 Rz below 0.8 (Rz stays 10 x 1457 um,
+       gm1 Rz 1.28 to 1.32), listed as loop_second_cut; the start-up's ready time rose to
+       61.05 us, so WAIT is 65 clocks and EN to DONE at most 87.3 us (DP2).
+     - stab by Tian's probe over the whole load box, loop_pm and loop_pm_range (the README's
+       table names the run); before the clean-clone run, hand runs of the stab deck over all 192
+       points of tt, ss_cold and ff_hot gave 42.9 deg at the worst point (ff_hot, 1.21 MOhm,
+       6 pF) and 43 deg or more at 1.21 MOhm at ff_hot_wcs, ss_hot_3v0 and ff_hot_3v0. The step
+       into RES was a hand-run transient of the same deck, recorded in doc/failures.md.
    * - R4-2
      - ENA falling lifted RES to 1.894 V at ss_cold (1 pF, 1.21 MOhm), decaying over about
        100 us through the strap.
@@ -295,8 +298,10 @@ on the schematic.
        RES is more than about 0.18 V below VR, a sink moves up to 8 uA from NZ into RES, tapering
        to zero, so it is off in regulation; the soft start's tau is 1.6 us at tt. RES is ready
        (within 3 mV, pin current within 2 %) 33 to 53 us after ENA at ss_cold and ff_hot, in
-       place of 44 to 68 us. WAIT is 56 clocks from the latest ready time at ss_cold (53.3 us)
-       with CLK 5 % fast. The 50 us conversion needs 22 us and is missed after the recorded
-       attempts (doc/failures.md): EN to DONE is 60.3 to 78.3 us.
+       place of 44 to 68 us; since the RC damper on PG (R4-1) the sink hands over from 0.46 V
+       of VR - RES, and RES is ready at most 61.05 us after ENA at ss_cold (30.1 kOhm, 1 pF, VREF
+       1.386 V). WAIT is 65 clocks from that time with CLK 5 % fast (56 clocks from 53.3 us
+       before the damper). The 50 us conversion needs 22 us and is missed after the recorded
+       attempts (doc/failures.md): EN to DONE is at most 87.3 us (78.3 us before the damper).
      - startup rows at every corner; convert and convert_time at every corner; the stretch row
        convert_time_stretch, printed as missed.

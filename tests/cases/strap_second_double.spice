@@ -1,4 +1,4 @@
-* reen fake, sense gain doubled from 77 us on
+* reen fake, sense gain doubled from 86 us on (after the first conversion, before the second EN)
 
 * its ideal steps run at the deck's own charge tolerance (1e-15 C); at 1e-18 C the time step
 * stalled at every step of a B source
@@ -19,9 +19,9 @@ bcode code VSS v = 128 * u(v(D7) - 0.5 * v(VDDL)) + 64 * u(v(D6) - 0.5 * v(VDDL)
 + + 32 * u(v(D5) - 0.5 * v(VDDL)) + 16 * u(v(D4) - 0.5 * v(VDDL)) + 8 * u(v(D3) - 0.5 * v(VDDL))
 + + 4 * u(v(D2) - 0.5 * v(VDDL)) + 2 * u(v(D1) - 0.5 * v(VDDL)) + u(v(D0) - 0.5 * v(VDDL))
 
-* raise CMPL while I(RES) / 16 exceeds the code's current, and from 77 us on while 2 I(RES) / 16
+* raise CMPL while I(RES) / 16 exceeds the code's current, and from 86 us on while 2 I(RES) / 16
 * does, as a sense path that comes back from power-down with twice the gain would; 10 ns edge
-bcmp cmp VSS v = v(VDDL) * u((time > 77u ? 2 : 1) * i(vsen) / 16 - 15.625n * v(code))
+bcmp cmp VSS v = v(VDDL) * u((time > 86u ? 2 : 1) * i(vsen) / 16 - 15.625n * v(code))
 rcmp cmp CMPL 1k
 ccmp CMPL VSS 10p
 

@@ -605,7 +605,9 @@ cut (39.9 us at ss_cold, 30.1 kOhm, but 72 mV of overshoot at ff_hot); 2 to 4 uA
 tapers on each second-cut amplifier (79 to 98 us); a faster loop with a wider pair (64 to 75 us
 with 17 to 27 mV of overshoot). The design keeps an 8 uA sink tapering from 0.36 to 0.18 V on the
 first cut's amplifier: ready at most 53.3 us at ss_cold, WAIT 56, and EN to DONE 60.3 to 78.3 us
-(conv at tt, ss_cold and ff_hot, sense core extracted). convert_time_stretch is printed as missed.
+(conv at tt, ss_cold and ff_hot, sense core extracted), the best figure of the attempts. Since
+the RC damper on PG (below) the slew path hands over from 0.46 V, ready is 61.05 us, WAIT 65 and
+EN to DONE at most 87.3 us. convert_time_stretch is printed as missed.
 
 ## startup: the enable edge stalled again at ff hot
 With the slew path on the first cut's amplifier, startup at ff_hot with 100 pF and VREF 1.4 V
@@ -666,6 +668,43 @@ point at 1 to 10 pF has 51 deg or more, but 1.21 MOhm with 100 pF falls to 38.7 
 pole. Rz alone does not reach 40 deg everywhere; the schematic keeps 1457 um, and the
 compensation (Rz with Cc or gm1) is redone under loop_second_cut.
 
+## reg_ota: the pass stage rang inside Rz, whatever gm1 Rz was
+By Tian's probe the regulation loop crossed 0 dB near 1.1 MHz at light loads (17.5 deg at
+ss_cold, 174 kOhm, 3 pF), far above gm1 / Cc (about 46 kHz). Hand runs of the stab deck on
+reg_ota's netlist edited (copies of the CI run's folders of 1bfe162, sense core extracted, at
+ss_cold and ff_hot over 30.1 k, 107 k, 174 k and 1.21 MOhm with 1, 3, 10, 30 and 100 pF) showed
+that gm1 Rz was not the lever: with the tail at 1.5 uA (gm1 4.8 uS at ss_cold) and Rz 10 x
+900 um (gm1 Rz 0.53) the worst point was still 36.2 deg at 1.1 MHz, and Rz as 215 kOhm of rppd,
+with a fiftieth of rsil's distributed capacitance, gave 16.0 deg. Cause: above the zero of Rz
+and Cc, Rz isolates PG from Cc, and the pass stage with Rz from its drain back to its gate
+(through Cc, a short there) is a loop of its own with the PG and RES poles in it; its gain
+grows with Rz, not with gm1. Shorter Rz alone cures it and loses the zero that holds 1.21 MOhm
+with 100 pF (the entry above); the 1 uA tail that held both (49.7 deg, Rz 10 x 900 um with a
+2 pF damper) let RES overshoot by 155.8 mV at ff_hot, 1.21 MOhm and 100 pF (startup, same
+hand runs), because PG then rises too slowly once the slew path stops.
+
+## reg_ota: an RC damper from PG to RES overshot until the slew path handed over earlier
+Fix of the entry above: Cf (cap_cmim 55 x 55 um, 4.5 pF) in series with Rf (rppd 100 um, 51 kOhm
+at tt) from PG to RES, so that PG follows RES above the Rz Cc zero. Cf alone (1 pF) lifted the
+worst point only to 32.9 deg; with Rf in series, 2.4 pF gave 40.3 deg and 4.5 pF 44.5 deg at the
+screening points. But the damper loads PG, so PG fell more slowly, RES reached the hand-over
+later and faster, and the start-up overshot by 50.9 mV (2.4 pF) and 111.2 mV (4.5 pF) at ff_hot,
+1.21 MOhm, 100 pF. A larger detector degeneration (RD 700 to 1000 um, 508 kOhm at tt) and
+threshold (MDO 2/20 to 2.5/20, 0.625 uA) hand over from 0.46 V of VR - RES in place of 0.23 V
+(DC at tt, PG held at 2.9 V): peak 7.5 mV there. With Rz kept at 10 x 1457 um (gm1 Rz 1.28 to
+1.32), hand runs of stab over the whole load box (8 straps by 8 loads at tt, ss_cold and ff_hot)
+gave 42.9 deg at the worst point (ff_hot, 1.21 MOhm, 6 pF) against 17.5 before, and 43 deg or
+more at ff_hot_wcs, ss_hot_3v0 and ff_hot_3v0 at 1.21 MOhm; a 100 nA step into RES at ss_cold,
+174 kOhm, 3 pF (the transient of the same deck, by hand) now peaks once, 1.87 mV above its
+final value, and decays without ringing, where the first cut rang at 1.16 MHz (+3.10, -1.10,
++1.52, -0.21 mV about it). The cost is start-up time: the earlier hand-over leaves more to the
+loop's settling at 30.1 kOhm, so ready_us rose from 53.3 to 61.05 us (signoff sim startup at
+ss_cold, VREF 1.386 V, 30.1 kOhm, 1 pF), WAIT from 56 to 65 clocks, and EN to DONE from 78.3 to
+87.3 us at the 1.21 MOhm bound (signoff sim conv at ss_cold, VREF 1.386 V, both loads, the
+strap extremes' bounds). Nearer 50 deg, larger dampers (5.8 pF) and shorter Rz (10 x 1100 um)
+overshot by 21 to 55 mV again with the same detector. Not met: the plan's 50 deg and its
+gm1 Rz below 0.8 (loop_second_cut).
+
 ## CI time: where a run's time goes
 A perf profile of conv at tt put 70 % of the time in the PSP model's evaluation: the time of a
 run is its Newton iterations times 291 PSP devices, 135 of them in the nine level shifters. The
@@ -689,7 +728,7 @@ mends an earlier operating-point failure and only a whole CI run could show it s
 ## chgtol and WAIT as they stand
 The configurations give ngspice's default chgtol (1e-14). conv, reen and idd set 1e-15 for
 the whole run and startup and the model's start-up 1e-18, because Newton's method fails at the
-fast ENH edge at the default on some corners and netlists (the entry above). WAIT is 56 clocks,
-from the start-up bench's latest ready time at ss_cold (53.3 us, 30.1 kOhm, 1 pF, VREF 1.386 V)
-with CLK 5 % fast, and STEP is 3. DONE comes WAIT + 5 + 3 (7 - max(c, 1)) clocks after EN for
+fast ENH edge at the default on some corners and netlists (the entry above). WAIT is 65 clocks,
+from the start-up bench's latest ready time at ss_cold (61.05 us, 30.1 kOhm, 1 pF, VREF 1.386 V)
+with CLK 5 % fast (56 clocks from 53.3 us before the RC damper), and STEP is 3. DONE comes WAIT + 5 + 3 (7 - max(c, 1)) clocks after EN for
 code c.

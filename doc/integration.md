@@ -32,13 +32,18 @@ self-cascoded PMOS mirror from a supply at VDD.
 
 ## Clock
 
-The sequence counts clocks: the first decision is taken WAIT = 56 clocks after ENA rises, and each
+The sequence counts clocks: the first decision is taken WAIT = 65 clocks after ENA rises, and each
 further threshold STEP = 3 clocks later. The start-up sets WAIT with CLK 5 % fast (1.05 MHz), so
-the clock may run up to 5 % fast. With CLK at 1.05 MHz, VREF 1.386 V, 100 pF and the straps at the bounds of thresholds 7, 6, 1
-and 0, every code was right at the two crossings where the start-up is slowest, ss_hot_3v0 and
-ff_hot_wcs (conv, 16 runs), and at ss_cold and ff_hot with VREF at either end (conv, 32 runs). A slower clock only lengthens the conversion: at
-1 MHz EN to DONE is 60.3 to 78.3 us (conv at tt, ss_cold and ff_hot), and it scales with the
-period.
+the clock may run up to 5 % fast. With CLK at 1.05 MHz and VREF 1.386 V, every code was right at the two crossings where the
+start-up is slowest, ss_hot_3v0 and ff_hot_wcs, with the straps at the bounds of thresholds 7 and
+6 at 1 and 100 pF and at the bounds of thresholds 1 and 0 at 100 pF (signoff sim
+crossings/crossings.toml conv, 24 runs, this amplifier), though RES at 30.1 kOhm is ready only
+78.6 to 83.4 us after ENA there (ready_budget in signoff/pending). The runs at ss_cold and ff_hot
+with VREF at either end (conv, 32 runs) were made on the amplifier before its RC damper (WAIT 56)
+and not rerun. A slower clock only lengthens the conversion: at 1 MHz EN to DONE is 69.3 us
+(code 7) to 87.3 us (codes 1 and 0) by the sequence (WAIT + 5 + 3 (7 - max(c, 1)) clocks after EN;
+conv at ss_cold, VREF 1.386 V, both strap extremes' bounds, and the README's convert_time row),
+and it scales with the period.
 
 ## Reference
 
@@ -54,8 +59,8 @@ simulated.
 
 | case | code | DONE after EN | pin current | run |
 |---|---|---|---|---|
-| open (1 GOhm) | 0, right | 78.3 us | 1.5 to 2.1 nA | conv, tt, ss_cold, ff_hot, 1 and 100 pF, VREF at either end |
-| shorted (1 Ohm) | 7 | 60.3 us | 453 uA (ss_cold) to 554 uA (ff_hot), 514 uA at tt | the same runs |
+| open (1 GOhm) | 0, right | 87.3 us | 1.5 to 2.1 nA | conv, tt, ss_cold, ff_hot, 1 and 100 pF, VREF at either end (signoff sim, 24 runs with the short) |
+| shorted (1 Ohm) | 7 | 69.3 us | 453 uA (ss_cold) to 554 uA (ff_hot), 514 uA at tt | the same runs |
 
 Leakage onto RES adds to the strap current, and the first threshold is where it matters most.
 With the lowest trip1 of the sign-off (1.7587 uA at tt), 5 sigma of it (0.27 uA) and the
