@@ -268,11 +268,12 @@ on the schematic.
        without ringing. Not met: the plan's 50 deg and gm1 Rz below 0.8 (Rz stays 10 x 1457 um,
        gm1 Rz 1.28 to 1.32), listed as loop_second_cut; the start-up's ready time rose to
        61.05 us, so WAIT is 65 clocks and EN to DONE at most 87.3 us (DP2).
-     - stab by Tian's probe over the whole load box, loop_pm and loop_pm_range (the README's
-       table names the run); before the clean-clone run, hand runs of the stab deck over all 192
-       points of tt, ss_cold and ff_hot gave 42.9 deg at the worst point (ff_hot, 1.21 MOhm,
-       6 pF) and 43 deg or more at 1.21 MOhm at ff_hot_wcs, ss_hot_3v0 and ff_hot_3v0. The step
-       into RES was a hand-run transient of the same deck, recorded in doc/failures.md.
+     - stab by Tian's probe at tt, ss_cold and ff_hot in the clean-clone CI run of 2662e22
+       (schematic with the sense core extracted): loop_pm_range 42.9 to 88.9 deg over all 192
+       points, worst at ff_hot, 1.21 MOhm, 6 pF; loop_pm 44.5 deg at ff_hot, 1.21 MOhm, 100 pF;
+       startup_peak 7.5 mV. Hand runs of the stab deck gave 43 deg or more at 1.21 MOhm at
+       ff_hot_wcs, ss_hot_3v0 and ff_hot_3v0 (make crossings not rerun). The step into RES was a
+       hand-run transient of the same deck, recorded in doc/failures.md.
    * - R4-2
      - ENA falling lifted RES to 1.894 V at ss_cold (1 pF, 1.21 MOhm), decaying over about
        100 us through the strap.

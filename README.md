@@ -28,22 +28,22 @@ any resistor in the signal path.
 
 <!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->
 
-From `signoff run` of 2026-12-24 11:14 UTC (signoff/mitre_strap.toml OPEN, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
+From `signoff run` of 2026-12-24 17:18 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
 
 | row | limit | worst | unit | where | status | view |
 |---|---|---|---|---|---|---|
-| res_error | at most 14 | 1.9204 | mV | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| res_offset_sigma | at most 4.667 | 2.3604 | mV | ff_hot, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| sense_error | at most 1.5 | 0.31997 | % | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| loop_pm | at least 40 | 27.978 | deg | ss_cold cload=1p rstrap=1210000 | missed | transistors: sense core extracted, other blocks schematic |
-| sense_loop_pm | at least 40 | 71.721 | deg | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
-| startup_peak | at most 14 | 6.4819 | mV | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
-| startup_settle | at most 100 | 38.439 | us | ss_cold cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
+| res_error | at most 14 | 1.9223 | mV | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| res_offset_sigma | at most 4.667 | 2.3373 | mV | ff_hot, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| sense_error | at most 1.5 | 0.32004 | % | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| loop_pm | at least 40 | 44.465 | deg | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| sense_loop_pm | at least 40 | 71.847 | deg | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_peak | at most 14 | 7.5248 | mV | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_settle | at most 100 | 45.522 | us | ss_cold cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
 | convert_tt | at least 1 | 1 |  | tt cload=1p rstrap=29799 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
 | convert | at least 1 | 1 |  | tt cload=100p rstrap=29799 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| convert_time | at most 100 | 78.303 | us | tt cload=100p rstrap=543510 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| convert_time_stretch | at most 50 | 78.303 | us | tt cload=100p rstrap=543510 vref=1.386 | missed (stretch) | transistors: sense core extracted, other blocks schematic |
-| supply_current | at most 40 | 24.675 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
+| convert_time | at most 100 | 87.303 | us | tt cload=100p rstrap=543510 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| convert_time_stretch | at most 50 | 87.303 | us | tt cload=100p rstrap=543510 vref=1.386 | missed (stretch) | transistors: sense core extracted, other blocks schematic |
+| supply_current | at most 40 | 24.247 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip1 | at least 1.1921, at most 2.4743 | 1.7587 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip2 | at least 2.6274, at most 4.513 | 3.5136 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
 | trip3 | at least 4.7921, at most 7.807 | 6.0178 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
@@ -51,22 +51,22 @@ From `signoff run` of 2026-12-24 11:14 UTC (signoff/mitre_strap.toml OPEN, signo
 | trip5 | at least 13.4806, at most 19.4615 | 16.278 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
 | trip6 | at least 20.6651, at most 29.9871 | 25.035 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
 | trip7 | at least 31.8416, at most 45.1301 | 38.044 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
-| trip1_sigma | at most 0.1282 | 0.053821 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip2_sigma | at most 0.1886 | 0.088655 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip3_sigma | at most 0.3015 | 0.12873 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip4_sigma | at most 0.4406 | 0.18507 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip5_sigma | at most 0.5981 | 0.27972 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip6_sigma | at most 0.9322 | 0.37133 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip7_sigma | at most 1.3288 | 0.48516 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| model_agree | at most 3 | 0.1068 | % | ff_hot | met | model against transistors (sense core extracted) |
+| trip1_sigma | at most 0.1282 | 0.044433 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip2_sigma | at most 0.1886 | 0.076174 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip3_sigma | at most 0.3015 | 0.11115 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip4_sigma | at most 0.4406 | 0.16806 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip5_sigma | at most 0.5981 | 0.24057 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip6_sigma | at most 0.9322 | 0.34113 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip7_sigma | at most 1.3288 | 0.49278 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| model_agree | at most 3 | 0.1069 | % | ff_hot | met | model against transistors (sense core extracted) |
 | logic_bench | at most 0 | 0 |  | tt | met | behavioural: RTL and model in Icarus |
 | logic_reset | at most 0 | 0 |  | tt | met | behavioural: RTL and model in Icarus |
-| flow_setup_slack | at least 0 | 598.07 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
+| flow_setup_slack | at least 0 | 598.04 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_hold_slack | at least 0 | 0.11 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_violations | at most 0 | 0 |  | tt | met | routed: OpenROAD, slow and fast Liberty |
-| loop_pm_range | at least 40 | 17.523 | deg | ss_cold cload=3p rstrap=174000 | missed | transistors: sense core extracted, other blocks schematic |
-| startup_rails | at most 200 | 38.663 | mV | ss_cold cload=100p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
-| powerdown_res | at most 14 | 2.1423 | mV | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| loop_pm_range | at least 40 | 42.915 | deg | ff_hot cload=6p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_rails | at most 200 | 48.835 | mV | ss_cold cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| powerdown_res | at most 14 | 2.1352 | mV | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
 | reenable | at least 1 | 1 |  | tt cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
 | trip_dynamic | at least 1 | 1 |  | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip_dynamic_mismatch | at least 1 | 1 |  | tt sample 1 | met | transistors: sense core extracted, other blocks schematic |
@@ -85,18 +85,17 @@ The datasheet, doc/datasheet.md, has the same rows with their runs, the timing, 
 currents, the area and the curves; `make datasheet` writes both from the last sign-off run
 (build/signoff) and the records of make crossings and make mismatch.
 
-Run time and the last CI run: in the clean-clone run of 2026-12-24 10:40 to 11:14 UTC (commit 1bfe162,
+Run time and the last CI run: in the clean-clone run of 2026-12-24 16:41 to 17:19 UTC (commit 2662e22,
 empty HOME, `bash .ci/run`, alone on the machine), `make test` passed (376 passed, 0 failed),
-signoff/mitre_strap.toml ended SIGNOFF OPEN in 1973 s (spec 42 of 44 in 1653 s, the two open
-rows being the regulation loop's margin, loop_pm and loop_pm_range, listed in signoff/pending;
-goals 8 of 8; faults 3 of 3 in 320 s) and signoff/sense_core.toml SIGNOFF PASS in 13 s; the whole
-run took 34.5 min on 8 cores, against the specification's aim of 30 min (listed as ci_time). The
-reader is not signed off: stab now reads the regulation loop by Tian's probe, and its margin is
-17.5 deg at the worst point of the load box (doc/failures.md, "stab: driving VR misread the
-regulation loop"). The results block above comes from that run. Of the commits after 1bfe162, one (565613f) also
-changes a bench: tdyn's DAC sources lost their unused level parameters, with the same decide
-times at tt (signoff sim tdyn) and tdyn's known-answer tests passing; the whole CI has not run
-it. The others change only documents.
+signoff/mitre_strap.toml ended SIGNOFF PASS in 2125 s (spec 44 of 44 in 1769 s, goals 8 of 8,
+faults 3 of 3 in 355 s) and signoff/sense_core.toml SIGNOFF PASS in 16 s; the whole run took
+37.3 min on 8 cores, against the specification's aim of 30 min (listed as ci_time). The results
+block above comes from that run. The regulation loop's margin, read by Tian's probe at reg_ota's
+RES input, is 42.9 deg at the worst point of the load box (ff_hot, 1.21 MOhm, 6 pF) with the RC
+damper from PG to RES (doc/failures.md, "reg_ota: an RC damper from PG to RES overshot until the
+slew path handed over earlier"); the plan's aim of 50 deg is not met (loop_second_cut), and
+the stretch of 50 us from EN to DONE is printed as missed (87.3 us). The commits after 2662e22
+change only documents and signoff/pending.
 
 ## Pins
 

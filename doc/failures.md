@@ -693,7 +693,8 @@ later and faster, and the start-up overshot by 50.9 mV (2.4 pF) and 111.2 mV (4.
 threshold (MDO 2/20 to 2.5/20, 0.625 uA) hand over from 0.46 V of VR - RES in place of 0.23 V
 (DC at tt, PG held at 2.9 V): peak 7.5 mV there. With Rz kept at 10 x 1457 um (gm1 Rz 1.28 to
 1.32), hand runs of stab over the whole load box (8 straps by 8 loads at tt, ss_cold and ff_hot)
-gave 42.9 deg at the worst point (ff_hot, 1.21 MOhm, 6 pF) against 17.5 before, and 43 deg or
+gave 42.9 deg at the worst point (ff_hot, 1.21 MOhm, 6 pF) against 17.5 before (the
+clean-clone CI run of 2662e22 read the same), and 43 deg or
 more at ff_hot_wcs, ss_hot_3v0 and ff_hot_3v0 at 1.21 MOhm; a 100 nA step into RES at ss_cold,
 174 kOhm, 3 pF (the transient of the same deck, by hand) now peaks once, 1.87 mV above its
 final value, and decays without ringing, where the first cut rang at 1.16 MHz (+3.10, -1.10,

@@ -71,11 +71,12 @@ before the 1.21 MOhm straps lose their 5 sigma, and 0.21 uA with IBIAS 5 % low (
 
 | corner | VDD converting, 30.1 kOhm, less the strap current | VDD after DONE | VDDL after DONE |
 |---|---|---|---|
-| tt | 24.7 uA | 32 nA | 0.3 nA |
-| ss_cold | 24.2 uA | 35 nA | 0.06 nA |
-| ff_hot | 25.0 uA | 39 nA | 18 nA |
+| tt | 24.2 uA | 35 nA | 0.3 nA |
+| ss_cold | 23.8 uA | 39 nA | 0.06 nA |
+| ff_hot | 24.8 uA | 42 nA | 18 nA |
 
-These come from idd at each corner: the converting current is the average from EN to DONE, so it
+These come from idd at each corner (tt in the clean-clone sign-off of 2662e22, ss_cold and ff_hot
+by signoff sim on the same design): the converting current is the average from EN to DONE, so it
 includes the start-up's slew path, and the currents after DONE are averaged 30 to 50 us after
 it, with EN still high.
 
@@ -89,7 +90,8 @@ EN may fall at any time and must stay low for at least 10 us before it rises aga
 reenable runs EN low 1.2 us after DONE for 10 us and a second conversion, with both codes right at
 30.1 kOhm and 1.21 MOhm, 1 and 100 pF, at tt, ss_cold and ff_hot (bench reen). When ENA falls,
 ENHB pulls RES and the amplifier's tail to VSS: RES stays within 2.14 mV of VREF and falls below
-50 mV within 1.7 us (startup, rows powerdown_res and the printed pd_low_us).
+50 mV within 1.8 us (startup in the clean-clone sign-off of 2662e22, rows powerdown_res and the
+printed pd_low_us).
 
 ## Absolute maximum ratings
 
