@@ -247,8 +247,8 @@ on the schematic.
      - conv at ss_hot_3v0 and ff_hot_wcs with CLK 5 % fast, VREF 1.386 V, 100 pF and the straps
        at the bounds of thresholds 7, 6, 1 and 0 (signoff sim crossings/crossings.toml conv):
        16 of 16 codes right, though RES at 30.1 kOhm is not yet within 3 mV at the first
-       decision there. The whole record (make crossings) was not rerun on this design, listed as
-       crossings_record.
+       decision there. make crossings, rerun on the design of 2662e22, ran conv at both crossings
+       over every strap bound, VREF at either end, at 1 MHz and 1.05 MHz: all right (doc/crossings.md).
    * - R4-1, DP4
      - With Rz (200 kOhm rsil) drawn as ten series segments the loop had 36.0 deg at ss_cold,
        174 kOhm, 3 pF: gm1 Rz = 1.39 to 1.56 puts the crossing on the PG pole and Rz's own RC.
@@ -271,9 +271,10 @@ on the schematic.
      - stab by Tian's probe at tt, ss_cold and ff_hot in the clean-clone CI run of 2662e22
        (schematic with the sense core extracted): loop_pm_range 42.9 to 88.9 deg over all 192
        points, worst at ff_hot, 1.21 MOhm, 6 pF; loop_pm 44.5 deg at ff_hot, 1.21 MOhm, 100 pF;
-       startup_peak 7.5 mV. Hand runs of the stab deck gave 43 deg or more at 1.21 MOhm at
-       ff_hot_wcs, ss_hot_3v0 and ff_hot_3v0 (make crossings not rerun). The step into RES was a
-       hand-run transient of the same deck, recorded in doc/failures.md.
+       startup_peak 7.5 mV. make crossings on the same design: loop_pm_range 42.2 to 44.3 deg at
+       ff_hot_wcs, ss_cold_bcs, ss_hot_3v0 and tt_hot, loop_pm 43.6 deg or more at all ten
+       corners, startup_peak at most 12.6 mV (ss_cold_bcs). The step into RES was a hand-run
+       transient of the same deck, recorded in doc/failures.md.
    * - R4-2
      - ENA falling lifted RES to 1.894 V at ss_cold (1 pF, 1.21 MOhm), decaying over about
        100 us through the strap.

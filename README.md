@@ -13,7 +13,7 @@ any resistor in the signal path.
           VREF --[switched RC soft start]-- VR                 VDD
                                              |                  |
  IBIAS -> [bias] --VBN,VBNC--> [reg_ota] --PG--+--> [sense_core: pass x8 | replica x1 | sense OTA + cascode]
-             |  \                  ^  Cc + Rz  |        |  RES (pin)            | ISR = I(RES) / 8
+             |  \                  ^ Cc+Rz,RfCf|        |  RES (pin)            | ISR = I(RES) / 8
              |   VBP               |___________|________|                       v
              |                                                     [sense_div 2:1] -- ISNS = I(RES) / 16
              +-- IDREF 1 uA --> [idac 8 bit, LSB 15.625 nA] -- IDAC             |
@@ -95,7 +95,8 @@ RES input, is 42.9 deg at the worst point of the load box (ff_hot, 1.21 MOhm, 6 
 damper from PG to RES (doc/failures.md, "reg_ota: an RC damper from PG to RES overshot until the
 slew path handed over earlier"); the plan's aim of 50 deg is not met (loop_second_cut), and
 the stretch of 50 us from EN to DONE is printed as missed (87.3 us). The commits after 2662e22
-change only documents and signoff/pending.
+change only documents, signoff/pending and the crossings record (make crossings, rerun on
+that design: every row met at all ten corners).
 
 ## Pins
 
