@@ -1,5 +1,9 @@
 stab: regulation loop and replica sense loop, loop gain and phase margin
 .param vref=1.4 rstrap=1210000 cload=100p
+* sense_loop = 0 leaves the sense loop out (half the run time): the load-box row of the
+* regulation loop alone sets it; the specification's rows read both loops
+.param sense_loop=1
+.csparam sense_loop_c = {sense_loop}
 .param vdd=3.3 vddl=1.2
 
 .include $ROOT/benches/strap_probe.spice
@@ -84,6 +88,7 @@ echo "pd_leak_na = $&pd_leak_na"
 
 
 * sense loop: voltage, then current injection at the probe
+if sense_loop_c > 0
 alter vprb acmag = 1
 ac dec 40 10 10g
 set vplot = $curplot
@@ -101,5 +106,6 @@ let sns_pm_deg = 180 + ph_sns - 360 * (tsph[0] gt 90)
 let sns_fu_mhz = f_sns / 1e6
 echo "sns_fu_mhz = $&sns_fu_mhz"
 echo "sns_pm_deg = $&sns_pm_deg"
+end
 .endc
 .end

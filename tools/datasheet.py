@@ -286,7 +286,8 @@ def pm_points(values):
     for name, where, value, _, _ in values:
         if name != "loop_pm_range":
             continue
-        match = re.fullmatch(r"(\S+) cload=(\S+) rstrap=(\d+)", where)
+        # the load-box row runs stab with the sense loop left out (sense_loop=0)
+        match = re.fullmatch(r"(\S+) cload=(\S+) rstrap=(\d+)(?: sense_loop=0)?", where)
         if not match:
             raise DatasheetError(f"values.csv: loop_pm_range at '{where}' does not parse")
         corner, load, strap = match.group(1), farads(match.group(2)) * 1e12, int(match.group(3))

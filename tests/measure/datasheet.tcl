@@ -17,7 +17,7 @@ proc fake_tree {tree times} {
         foreach i {1 2 3 4 5 6 7} { append csv "trip$i,$corner,[expr {$i * 2.0}],uA,schematic\n" }
         foreach strap {30100 45300 69800 107000 174000 301000 549000 1210000} {
             append csv "loop_pm_range,$corner cload=100p rstrap=$strap,60,deg,schematic\n"
-            append csv "loop_pm_range,$corner cload=3p rstrap=$strap,50,deg,schematic\n"
+            append csv "loop_pm_range,$corner cload=3p rstrap=$strap sense_loop=0,50,deg,schematic\n"
         }
     }
     foreach i {1 2 3 4 5 6 7} { append csv "trip${i}_sigma,\"tt, sigma of 30 samples\",0.0$i,uA,schematic\n" }
@@ -121,6 +121,8 @@ set got [py "t, s = d.trip_values(d.parse_values(d.read('$values'), 'v')); print
 result "trip7 at ff_hot and trip3's sigma" [expr {$got eq "14.0 0.03"}] "(got $got)"
 set code [catch {py "d.pm_points(\[('loop_pm_range', 'tt cload=3p rstrap=30100', 50.0, 'deg', 's')\])"} message]
 result "phase margins with straps missing fail" [expr {$code == 1 && [string match "*has no*" $message]}] "($message)"
+set code [catch {py "d.pm_points(\[('loop_pm_range', 'tt cload=3p rstrap=30100 sense_loop=1', 50.0, 'deg', 's')\])"} message]
+result "phase margins at a point that does not parse fail" [expr {$code == 1 && [string match "*does not parse*" $message]}] "($message)"
 set wave "time v(res) v(vref) v(ena)\n"
 for {set i 0} {$i < 200} {incr i} { append wave "[expr {$i * 1e-7}] [expr {$i * 0.007}] 1.4 1.2\n" }
 write_text [file join $tree wave.txt] $wave

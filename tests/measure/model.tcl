@@ -240,6 +240,22 @@ result "transistor trips, no crossing at code 41 fails" $failed_run "($message)"
 set failed_run [catch {model::transistor_trips [file join $work model_thresh] [file join $cases no_such_netlist.spice]} message]
 result "transistor trips, a missing netlist fails" $failed_run "($message)"
 
+# two runs side by side (as blocks::run starts the block decks): the one that fails is told
+# apart, and the other still ends with its figure
+foreach {name text} {blocks_ok "side by side, a good run\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho side = 1\n.endc\n.end"
+                     blocks_bad "side by side, a run without its netlist\n.include no_such_file.spice\n.end"} {
+    set fd [open [file join $work $name.sp] w]
+    puts $fd [subst -nocommands -novariables $text]
+    close $fd
+}
+set ok [blocks::start [file join $work blocks_ok.sp] [file join $work blocks_ok]]
+set bad [blocks::start [file join $work blocks_bad.sp] [file join $work blocks_bad]]
+result "blocks side by side, the failed run fails" \
+    [catch {blocks::finish $bad blocks_bad.sp [file join $work blocks_bad]}]
+result "blocks side by side, the other run ends with its figure" \
+    [expr {![catch {blocks::finish $ok blocks_ok.sp [file join $work blocks_ok]}]
+        && [regexp -line {^side = 1$} [blocks::log [file join $work blocks_ok]]]}]
+
 # a run without signoff's header fails
 unset ::env(SIGNOFF_HEADER)
 set failed_run [catch {model::transistor_trips [file join $work model_thresh] [file join $cases thresh_comparator.spice]} message]

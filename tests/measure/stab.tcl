@@ -35,6 +35,13 @@ known $run "stab, regulation two-pole loop" reg_pm_deg 45.573 0.05
 known $run "stab, sense crossover" sns_fu_mhz 2.0 0.01
 known $run "stab, sense two-pole loop" sns_pm_deg 60.286 0.05
 
+# the same loops with sense_loop = 0: the regulation loop alone, the sense loop's figures absent
+puts "  running stab with the sense loop left out"
+set run [bench_run stab stab_reg_only -fake [file join $cases stab_loops.spice] -swap [probe stab_loops] -params {sense_loop 0}]
+known $run "stab, regulation loop alone" reg_pm_deg 45.573 0.05
+result "stab, sense loop left out prints no sense figures" \
+    [expr {![regexp -line {^sns_(pm_deg|fu_mhz) =} [dict get $run log]]}]
+
 # run loops of gain 0.5: no crossover, so no margin
 puts "  running stab with loop gains below 1"
 set run [bench_run stab stab_no_crossover -fake [file join $cases stab_no_crossover.spice] -swap [probe stab_no_crossover]]

@@ -12,7 +12,7 @@ source [file join [file dirname [info script]] files.tcl]
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
-    # the block decks, in the order they run
+    # the block decks, run side by side
     variable decks {reg startup sense idac icmp}
 
     # how many lines each block prints of each table
@@ -24,6 +24,11 @@ namespace eval blocks {
 
 # Write DECK's run in FOLDER (header, cells, then the deck's body with $ROOT) and run ngspice.
 proc blocks::simulate {deck folder} {
+    blocks::finish [blocks::start $deck $folder] $deck $folder
+}
+
+# Write DECK's run in FOLDER and start ngspice there; returns the run's channel for blocks::finish.
+proc blocks::start {deck folder} {
     variable root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || ![file readable $::env($name)]} {
@@ -80,9 +85,18 @@ proc blocks::simulate {deck folder} {
     # stdout and stderr apart, so no message splits a number
     set here [pwd]
     cd $folder
-    set code [catch {exec ngspice -b run.sp > run.log 2> run.err} message]
+    # (opened for writing: its output goes to the files, and closing waits for it to end)
+    set code [catch {open "|ngspice -b run.sp > run.log 2> run.err" w} channel]
     cd $here
     if {$code} {
+        error "blocks: ngspice did not start on [file tail $deck] in $folder: $channel"
+    }
+    return $channel
+}
+
+# Wait for the run on CHANNEL to end; an error when ngspice failed.
+proc blocks::finish {channel deck folder} {
+    if {[catch {close $channel} message]} {
         error "blocks: ngspice failed on [file tail $deck] in $folder: $message"
     }
 }
@@ -212,17 +226,28 @@ proc blocks::corner {} {
     expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}
 }
 
-# Run every block deck under DIR, then write DIR/model_params.txt; returns its path.
+# Run every block deck under DIR, all at once, then write DIR/model_params.txt; returns its path.
 proc blocks::run {dir} {
     variable root
     variable decks
     file mkdir $dir
+    set start [clock milliseconds]
+    set runs {}
     foreach block $decks {
-        set start [clock milliseconds]
-        blocks::simulate [file join $root benches model $block.sp] [file join $dir $block]
-        puts "block run $block ([blocks::corner], transistors with the extracted core):\
-            [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+        set deck [file join $root benches model $block.sp]
+        lappend runs [blocks::start $deck [file join $dir $block]] $deck [file join $dir $block]
     }
+    set failed {}
+    foreach {channel deck folder} $runs {
+        if {[catch {blocks::finish $channel $deck $folder} message]} {
+            lappend failed $message
+        }
+    }
+    if {[llength $failed]} {
+        error [join $failed \n]
+    }
+    puts "block runs $decks ([blocks::corner], transistors with the extracted core, side by side):\
+        [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
     return [blocks::collect $dir]
 }
 

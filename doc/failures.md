@@ -726,6 +726,19 @@ from 5.7 to 1.4 min. itl1 = 100 would save 400 iterations an operating point wit
 solution (five decks at three corners); it was not taken, since the configurations' itl1 = 500
 mends an earlier operating-point failure and only a whole CI run could show it safe.
 
+## CI time: the sense loop at every load-box point, and the block runs one after another
+In the clean-clone run of 2662e22 (37.3 min) the faults stage took 355 s, all of it the planted
+DAC bit's fault, whose row (model_trip7) runs the model bench at three corners two at a time:
+each corner ran its five block decks one after another (startup 61 s, sense 27 s, icmp 25 s,
+reg 18 s, idac 13 s at ff_hot) before the thresh run. And stab computed the sense loop (two AC
+sweeps to 10 GHz, half of a run's 8.6 s at tt) at all 192 points of the load box, where only
+the twelve points of the specification's rows read it. Fix: tools/lib/blocks.tcl starts the
+block decks side by side and waits for each (a failed one is still named; a short test runs a
+good and a failing deck together), so the model and logic benches at tt took 2.1 min in place
+of 3.4 min (signoff sim model logic, the same agree_pct of 0.0035 %); and stab takes
+sense_loop = 0 from the load-box row, which then prints the same reg_pm_deg (signoff sim stab
+at tt: 44.0 deg at 10 pF, 1.21 MOhm, each point equal to the row's run with the sense loop).
+
 ## chgtol and WAIT as they stand
 The configurations give ngspice's default chgtol (1e-14). conv, reen and idd set 1e-15 for
 the whole run and startup and the model's start-up 1e-18, because Newton's method fails at the
