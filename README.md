@@ -28,7 +28,7 @@ any resistor in the signal path.
 
 <!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->
 
-From `signoff run` of 2026-12-24 17:18 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
+From `signoff run` of 2026-12-24 19:13 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
 
 | row | limit | worst | unit | where | status | view |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ From `signoff run` of 2026-12-24 17:18 UTC (signoff/mitre_strap.toml PASS, signo
 | flow_setup_slack | at least 0 | 598.04 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_hold_slack | at least 0 | 0.11 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_violations | at most 0 | 0 |  | tt | met | routed: OpenROAD, slow and fast Liberty |
-| loop_pm_range | at least 40 | 42.915 | deg | ff_hot cload=6p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| loop_pm_range | at least 40 | 42.915 | deg | ff_hot cload=6p rstrap=1210000 sense_loop=0 | met | transistors: sense core extracted, other blocks schematic |
 | startup_rails | at most 200 | 48.835 | mV | ss_cold cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
 | powerdown_res | at most 14 | 2.1352 | mV | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
 | reenable | at least 1 | 1 |  | tt cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
@@ -85,18 +85,19 @@ The datasheet, doc/datasheet.md, has the same rows with their runs, the timing, 
 currents, the area and the curves; `make datasheet` writes both from the last sign-off run
 (build/signoff) and the records of make crossings and make mismatch.
 
-Run time and the last CI run: in the clean-clone run of 2026-12-24 16:41 to 17:19 UTC (commit 2662e22,
-empty HOME, `bash .ci/run`, alone on the machine), `make test` passed (376 passed, 0 failed),
-signoff/mitre_strap.toml ended SIGNOFF PASS in 2125 s (spec 44 of 44 in 1769 s, goals 8 of 8,
-faults 3 of 3 in 355 s) and signoff/sense_core.toml SIGNOFF PASS in 16 s; the whole run took
-37.3 min on 8 cores, against the specification's aim of 30 min (listed as ci_time). The results
+Run time and the last CI run: in the clean-clone run of 2026-12-24 18:40 to 19:14 UTC (commit 11e8c29,
+empty HOME, `bash .ci/run`, alone on the machine), `make test` passed (381 passed, 0 failed),
+signoff/mitre_strap.toml ended SIGNOFF PASS in 1889 s (spec 44 of 44 in 1654 s, goals 8 of 8,
+faults 3 of 3 in 234 s) and signoff/sense_core.toml SIGNOFF PASS in 15 s; the whole run took
+33.2 min on 8 cores, against the specification's aim of 30 min (listed as ci_time). The results
 block above comes from that run. The regulation loop's margin, read by Tian's probe at reg_ota's
 RES input, is 42.9 deg at the worst point of the load box (ff_hot, 1.21 MOhm, 6 pF) with the RC
 damper from PG to RES (doc/failures.md, "reg_ota: an RC damper from PG to RES overshot until the
 slew path handed over earlier"); the plan's aim of 50 deg is not met (loop_second_cut), and
-the stretch of 50 us from EN to DONE is printed as missed (87.3 us). The commits after 2662e22
-change only documents, signoff/pending and the crossings record (make crossings, rerun on
-that design: every row met at all ten corners).
+the stretch of 50 us from EN to DONE is printed as missed (87.3 us). The crossings record
+(make crossings) was made on 2662e22, whose circuits and decks 11e8c29 keeps (it changed the
+model's block runner and stab's sense-loop switch only): every row met at all ten corners.
+The commits after 11e8c29 change only documents and signoff/pending.
 
 ## Pins
 

@@ -738,6 +738,8 @@ good and a failing deck together), so the model and logic benches at tt took 2.1
 of 3.4 min (signoff sim model logic, the same agree_pct of 0.0035 %); and stab takes
 sense_loop = 0 from the load-box row, which then prints the same reg_pm_deg (signoff sim stab
 at tt: 44.0 deg at 10 pF, 1.21 MOhm, each point equal to the row's run with the sense loop).
+The clean-clone CI run of 11e8c29 took 33.2 min against 37.3: the faults stage 234 s against
+355 s, the spec stage 1654 s against 1769 s, stab 1237 s of summed run time against 2085 s.
 
 ## chgtol and WAIT as they stand
 The configurations give ngspice's default chgtol (1e-14). conv, reen and idd set 1e-15 for
