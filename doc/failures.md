@@ -698,7 +698,8 @@ clean-clone CI run of 2662e22 read the same), and 43 deg or
 more at ff_hot_wcs, ss_hot_3v0 and ff_hot_3v0 at 1.21 MOhm; a 100 nA step into RES at ss_cold,
 174 kOhm, 3 pF (the transient of the same deck, by hand) now peaks once, 1.87 mV above its
 final value, and decays without ringing, where the first cut rang at 1.16 MHz (+3.10, -1.10,
-+1.52, -0.21 mV about it). The cost is start-up time: the earlier hand-over leaves more to the
++1.52, -0.21 mV about it). At the new worst point (ff_hot, 1.21 MOhm, 6 pF) the same step
+peaks once, 6.14 mV above its final value, without ringing, as before the damper (5.42 mV). The cost is start-up time: the earlier hand-over leaves more to the
 loop's settling at 30.1 kOhm, so ready_us rose from 53.3 to 61.05 us (signoff sim startup at
 ss_cold, VREF 1.386 V, 30.1 kOhm, 1 pF), WAIT from 56 to 65 clocks, and EN to DONE from 78.3 to
 87.3 us at the 1.21 MOhm bound (signoff sim conv at ss_cold, VREF 1.386 V, both loads, the
