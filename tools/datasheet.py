@@ -360,7 +360,10 @@ def write(args):
 
     md.append("## Operating conditions\n")
     md.append("| quantity | range |\n|---|---|")
-    md.append("| VDD | 3.0 to 3.6 V |\n| VDDL | 1.08 to 1.32 V |\n| temperature | -40 to 105 C |")
+    md.append("| VDD | 3.0 to 3.6 V, quiet: the rows hold for a DC VDD, and ripple on VDD above the "
+              "regulation loop's bandwidth reaches RES almost unattenuated and moves it out of its "
+              "14 mV window |")
+    md.append("| VDDL | 1.08 to 1.32 V |\n| temperature | -40 to 105 C |")
     md.append("| VREF | 1.386 to 1.414 V |\n| IBIAS | 1 uA |\n| CLK | 1 MHz |")
     md.append("| RES load | 1 to 100 pF beside the strap |\n| pin current | 1.1 to 48 uA |\n")
     md.append("Sign-off corners: tt (3.3 V, VDDL 1.2 V, 27 C), ss_cold (ss, 3.0 V, 1.08 V, -40 C, "

@@ -67,7 +67,11 @@ With the lowest trip1 of the sign-off (1.7587 uA at tt), 5 sigma of it (0.27 uA)
 highest current of a 1.21 MOhm strap (1.1921 uA), RES tolerates up to 0.30 uA of leakage to ground
 before the 1.21 MOhm straps lose their 5 sigma, and 0.21 uA with IBIAS 5 % low (thresh above).
 
-## Supply currents
+## Supplies
+
+VDD is 3.0 to 3.6 V, quiet: the rows hold for a DC VDD, and ripple on VDD above the regulation
+loop's bandwidth reaches RES almost unattenuated and moves it out of its 14 mV window. VDDL is
+1.08 to 1.32 V. The reader draws these currents:
 
 | corner | VDD converting, 30.1 kOhm, less the strap current | VDD after DONE | VDDL after DONE |
 |---|---|---|---|
