@@ -13,71 +13,71 @@ C {opin.sym} 0 -260 0 0 {name=p5 lab=PG}
 C {ipin.sym} 0 -240 0 0 {name=p6 lab=VBN}
 C {ipin.sym} 0 -220 0 0 {name=p7 lab=VBNC}
 C {ipin.sym} 0 -200 0 0 {name=p8 lab=ENH}
-T {pair 2/10: 20 um2 for 2.2 mV sigma, I/gm 0.19 V a side, tail node 0.3 V} 160 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN1 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pair 4/20: 80 um2 for 1.1 mV sigma, so a part at three sigma of offset keeps room under the RES window for the start-up's approach; I/gm 0.19 V a side} 160 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN1 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=NM}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=RES}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN2 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN2 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=PG}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VR}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {mirror 4/20: 80 um2, its offset share 0.7 mV} 160 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -180 0 0 {name=MP3 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror 4/12: 0.15 V into saturation at ff hot with 1.21M, where PG sits 0.6 V below VDD; its offset share 0.9 mV} 160 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -180 0 0 {name=MP3 l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -210 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 180 -180 0 0 {name=l10 lab=NM}
 C {lab_pin.sym} 220 -150 0 1 {name=l11 lab=NM}
 C {lab_pin.sym} 220 -180 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -180 0 0 {name=MP4 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -180 0 0 {name=MP4 l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -210 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 380 -180 0 0 {name=l14 lab=NM}
 C {lab_pin.sym} 420 -150 0 1 {name=l15 lab=PG}
 C {lab_pin.sym} 420 -180 0 1 {name=l16 lab=VDD}
-T {tail 3 uA, six times its own diode MB4: at W/L 60 it runs near weak inversion, so its VDSAT stays well below the 0.27 V of a VBN copy at ss cold} 160 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT1 l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail 3.3 uA, 6.6 times its own diode MB4: at W/L 66 it runs near weak inversion, so its VDSAT stays well below the 0.27 V of a VBN copy at ss cold} 160 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT1 l=1u w=66u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=VBT}
 C {lab_pin.sym} 220 230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l20 lab=VSS}
-T {Cc 25 pF: slew 0.12 V/us at 3 uA} 960 -280 0 0 0.2 0.2 {}
-T {Rz 200k rsil in ten segments as drawn, so benches see its distributed capacitance: LHP zero near the pass pole at 1.2 uA, TC follows 1/gm} 760 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 240 -560 0 0 {name=RZ1 w=0.5u l=1457u model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {Cc 25 pF: slew 0.13 V/us at 3.3 uA} 960 -280 0 0 0.2 0.2 {}
+T {Rz 220k rsil in ten segments as drawn, so benches see its distributed capacitance: LHP zero near the pass pole at 1.2 uA, TC follows 1/gm} 760 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 240 -560 0 0 {name=RZ1 w=0.5u l=1600u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -590 0 1 {name=l601 lab=PG}
 C {lab_pin.sym} 240 -530 0 1 {name=l602 lab=Z1}
-C {sg13g2_pr/rsil.sym} 310 -560 0 0 {name=RZ2 w=0.5u l=1457u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 310 -560 0 0 {name=RZ2 w=0.5u l=1600u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 310 -590 0 1 {name=l603 lab=Z1}
 C {lab_pin.sym} 310 -530 0 1 {name=l604 lab=Z2}
-C {sg13g2_pr/rsil.sym} 380 -560 0 0 {name=RZ3 w=0.5u l=1457u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 380 -560 0 0 {name=RZ3 w=0.5u l=1600u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 -590 0 1 {name=l605 lab=Z2}
 C {lab_pin.sym} 380 -530 0 1 {name=l606 lab=Z3}
-C {sg13g2_pr/rsil.sym} 450 -560 0 0 {name=RZ4 w=0.5u l=1457u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 450 -560 0 0 {name=RZ4 w=0.5u l=1600u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -590 0 1 {name=l607 lab=Z3}
 C {lab_pin.sym} 450 -530 0 1 {name=l608 lab=Z4}
-C {sg13g2_pr/rsil.sym} 520 -560 0 0 {name=RZ5 w=0.5u l=1457u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 520 -560 0 0 {name=RZ5 w=0.5u l=1600u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -590 0 1 {name=l609 lab=Z4}
 C {lab_pin.sym} 520 -530 0 1 {name=l610 lab=Z5}
-C {sg13g2_pr/rsil.sym} 590 -560 0 0 {name=RZ6 w=0.5u l=1457u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 590 -560 0 0 {name=RZ6 w=0.5u l=1600u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 590 -590 0 1 {name=l611 lab=Z5}
 C {lab_pin.sym} 590 -530 0 1 {name=l612 lab=Z6}
-C {sg13g2_pr/rsil.sym} 660 -560 0 0 {name=RZ7 w=0.5u l=1457u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 660 -560 0 0 {name=RZ7 w=0.5u l=1600u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 -590 0 1 {name=l613 lab=Z6}
 C {lab_pin.sym} 660 -530 0 1 {name=l614 lab=Z7}
-C {sg13g2_pr/rsil.sym} 730 -560 0 0 {name=RZ8 w=0.5u l=1457u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 730 -560 0 0 {name=RZ8 w=0.5u l=1600u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 730 -590 0 1 {name=l615 lab=Z7}
 C {lab_pin.sym} 730 -530 0 1 {name=l616 lab=Z8}
-C {sg13g2_pr/rsil.sym} 800 -560 0 0 {name=RZ9 w=0.5u l=1457u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 -560 0 0 {name=RZ9 w=0.5u l=1600u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -590 0 1 {name=l617 lab=Z8}
 C {lab_pin.sym} 800 -530 0 1 {name=l618 lab=Z9}
-C {sg13g2_pr/rsil.sym} 870 -560 0 0 {name=RZ10 w=0.5u l=1457u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 870 -560 0 0 {name=RZ10 w=0.5u l=1600u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 870 -590 0 1 {name=l619 lab=Z9}
 C {lab_pin.sym} 870 -530 0 1 {name=l620 lab=NZ}
 C {sg13g2_pr/cap_cmim.sym} 1000 -180 0 0 {name=CC model=cap_cmim w=129u l=129u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -210 0 1 {name=l31 lab=NZ}
 C {lab_pin.sym} 1000 -150 0 1 {name=l32 lab=RES}
-T {RC damper Cf 4.5 pF in series with Rf 51k, PG to RES: above the Rz Cc zero, Rz isolates PG from Cc and the pass stage with Rz around it rang near 1 MHz at light loads (17.5 deg by Tian's probe at 3 pF, 174k); through Cf and Rf PG follows RES there, 42.9 deg or more over the load box; a larger Cf slows the slew and overshoots at 1.21M, 100 pF} 1100 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -180 0 0 {name=RF w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RC damper Cf 4.5 pF in series with Rf 76k, PG to RES: above the Rz Cc zero, Rz isolates PG from Cc and the pass stage with Rz around it rang near 1 MHz at light loads (17.5 deg by Tian's probe at 3 pF, 174k); through Cf and Rf PG follows RES there, 42 deg or more over the load box; a larger Cf slows the slew and overshoots at 1.21M, 100 pF, and a larger Rf costs margin at 174k} 1100 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -180 0 0 {name=RF w=0.5u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -210 0 1 {name=l701 lab=PG}
 C {lab_pin.sym} 1200 -150 0 1 {name=l702 lab=NF}
 C {sg13g2_pr/cap_cmim.sym} 1300 -180 0 0 {name=CF model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1340 430 0 1 {name=l72 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1440 400 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1440 370 0 1 {name=l73 lab=ENHB}
 C {lab_pin.sym} 1440 430 0 1 {name=l74 lab=VSS}
-T {slew path: a PMOS pair compares RES with VR and, while RES is more than about 0.18 V below VR, moves current from NZ into RES, discharging Cc past the input pair's limit; off in regulation} 1800 -420 0 0 0.3 0.3 {}
+T {slew path: a PMOS pair compares RES with VR and, while RES is more than about 0.4 V below VR, moves current from NZ into RES, discharging Cc past the input pair's limit; off in regulation} 1800 -420 0 0 0.3 0.3 {}
 T {detector bias: one VBN unit, 1 uA} 1800 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -200 0 0 {name=MBN l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 -230 0 1 {name=l301 lab=DB}
@@ -171,8 +171,8 @@ C {lab_pin.sym} 2260 -230 0 1 {name=l309 lab=VDD}
 C {lab_pin.sym} 2220 -200 0 0 {name=l310 lab=DB}
 C {lab_pin.sym} 2260 -170 0 1 {name=l311 lab=DS}
 C {lab_pin.sym} 2260 -200 0 1 {name=l312 lab=VDD}
-T {degeneration 508k (rppd, 2000 sq): the RES side carries under half the tail at balance; the sink is off below 0.46 V of VR - RES and sinks 1 uA at 0.53 V, 4 uA at 0.76 V (DC at tt, PG held at 2.9 V), since with the RC damper on PG a later hand-over let RES overshoot the window at 1.21M, 100 pF} 1800 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1840 0 0 0 {name=RD w=0.5u l=1000u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {degeneration 457k (rppd, 1800 sq): the RES side carries under half the tail at balance; the sink is off below 0.42 V of VR - RES and sinks 1 uA at 0.50 V, 4 uA at 0.83 V (DC at tt, PG held at 2.9 V), since a later hand-over or a stronger sink lets RES overshoot the window at 1.21M, 100 pF} 1800 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1840 0 0 0 {name=RD w=0.5u l=900u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1840 -30 0 1 {name=l313 lab=DS}
 C {lab_pin.sym} 1840 30 0 1 {name=l314 lab=DR}
 T {PMOS pair, works from VR = RES = 0 at enable} 2000 -80 0 0 0.2 0.2 {}
@@ -197,8 +197,8 @@ C {lab_pin.sym} 2060 170 0 1 {name=l327 lab=DA}
 C {lab_pin.sym} 2020 200 0 0 {name=l328 lab=DA}
 C {lab_pin.sym} 2060 230 0 1 {name=l329 lab=RES}
 C {lab_pin.sym} 2060 200 0 1 {name=l330 lab=VSS}
-T {sink x16, 8 uA at most, NZ into RES: the charge it takes off Cc returns to RES, so it never drags a light RES down, and at NZ its turn-off drops no step across Rz} 2200 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 200 0 0 {name=MSK l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink x12, 4.7 uA with RES at VSS, NZ into RES: the charge it takes off Cc returns to RES, so it never drags a light RES down, and at NZ its turn-off drops no step across Rz} 2200 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 200 0 0 {name=MSK l=2u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 170 0 1 {name=l331 lab=NZ}
 C {lab_pin.sym} 2220 200 0 0 {name=l332 lab=DA}
 C {lab_pin.sym} 2260 230 0 1 {name=l333 lab=RES}

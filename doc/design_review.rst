@@ -6,7 +6,7 @@ names the failing case, its severity, the fix now in the design and the run that
 second review of the plan added cases R2-1 and R2-2, a review of the plan for the drawn core added
 DL1 to DL5, a review of the first landing added R3-1 to R3-4, a review of the second and third landings
 added R4-1 to R4-4, D1 and D2, and a review of the revised plan added DP1 to DP5 (DP3 belongs to
-the two-pin mode, and DP5 needed no fix). "Result at tt" is the figure of the run named,
+the two-pin mode, and DP5 needed no fix); S1 is a start-up fault found later. "Result at tt" is the figure of the run named,
 as printed by ``signoff sim signoff/mitre_strap.toml BENCH --corner tt`` and by the ``signoff run``
 of ``bash .ci/run``, which give the same figures; since the sense core was drawn, those benches run
 its extracted netlist with every other block schematic, and a result made before that says it was
@@ -27,7 +27,7 @@ on the schematic.
      - high
      - reg_ota pair long-L in strong inversion, tail 3 uA, Cc 25 pF, and since DP2 a slew path
        that bypasses the pair; WAIT taken from the start-up bench's latest ready time at ss cold
-       with CLK 5 % fast: 65 clocks (61.05 us at 30.1 kOhm, 1 pF), the first decision being
+       with CLK 5 % fast: 66 clocks (62.04 us at 30.1 kOhm, 1 pF), the first decision being
        threshold 7's since the search runs down (DP1).
      - startup rows (peak_mv, settle_us) and the printed ready_us; convert rows at 107 kOhm and
        1.21 MOhm. Result: see the README's table.
@@ -177,7 +177,7 @@ on the schematic.
        amplifier (slew path, tail leg, Rz in segments) the same probe at reg_ota's RES input
        reads 17.5 deg where driving VR read 42.2 deg (R4-1); stab now reads the loop by the
        probe, and the "none needed" above no longer stands; with the RC damper on PG (R4-1)
-       the load box holds 42.9 deg at its worst point (ff_hot, 1.21 MOhm, 6 pF, hand runs of stab).
+       the load box holds 42.0 deg at its worst point (ff_hot, 1.21 MOhm, 6 pF, signoff sim stab).
    * - R3-3
      - CI time: chgtol = 1e-18, needed only by the rhigh soft-start resistor at the enable edge,
        doubles the time points of the 192 conversions.
@@ -186,7 +186,7 @@ on the schematic.
        nanosecond at the enable edge, not the rhigh resistor. RSS now stays on VREF and the
        switches sit at the CSS end; RSS is rppd (668 kOhm then, 267 kOhm since DP2). chgtol went
        back to its default; the drawn core later needed it tighter at the enable edge (R4-4
-       gives where it stands), and WAIT is now 65 clocks (DP2, R4-1).
+       gives where it stands), and WAIT is now 66 clocks (DP2, R4-1, S1).
      - the conv CPU time and the CI wall time in the README.
    * - R3-4
      - doc/failures.md claimed that the kit draws one mismatch for all copies scaled by
@@ -262,12 +262,12 @@ on the schematic.
        stage inside Rz (above the Rz Cc zero, Rz isolates PG from Cc), not gm1 Rz: a 1.5 uA tail
        with gm1 Rz 0.53 still gave 36.2 deg, and shorter Rz loses the zero that holds 1.21 MOhm
        with 100 pF (doc/failures.md). The fix is an RC damper from PG to RES (Cf 4.5 pF, cap_cmim
-       55 x 55 um, in series with Rf 51 kOhm, rppd), with the slew path's hand-over moved from
-       0.23 to 0.46 V of VR - RES (RD 1000 um, MDO 2.5/20) so that the damper's load on PG does
+       55 x 55 um, in series with Rf, 76 kOhm of rppd since S1), with the slew path's hand-over moved from
+       0.23 to 0.46 V of VR - RES (RD 1000 um then, 900 um since S1; MDO 2.5/20) so that the damper's load on PG does
        not let RES overshoot at 1.21 MOhm and 100 pF; the step into RES now peaks once and decays
-       without ringing. Not met: the plan's 50 deg and gm1 Rz below 0.8 (Rz stays 10 x 1457 um,
-       gm1 Rz 1.28 to 1.32), listed as loop_second_cut; the start-up's ready time rose to
-       61.05 us, so WAIT is 65 clocks and EN to DONE at most 87.3 us (DP2).
+       without ringing. Not met: the plan's 50 deg and gm1 Rz below 0.8 (Rz is 10 x 1600 um since S1,
+       gm1 Rz 1.50 to 1.58), listed as loop_second_cut; the start-up's ready time is
+       62.04 us, so WAIT is 66 clocks and EN to DONE at most 88.3 us (DP2).
      - stab by Tian's probe at tt, ss_cold and ff_hot in the clean-clone CI run of 2662e22
        (schematic with the sense core extracted): loop_pm_range 42.9 to 88.9 deg over all 192
        points, worst at ff_hot, 1.21 MOhm, 6 pF; loop_pm 44.5 deg at ff_hot, 1.21 MOhm, 100 pF;
@@ -289,21 +289,27 @@ on the schematic.
    * - R4-3
      - reg_ota's tail at VDS 0.245 V against VDSAT 0.266 V at ss_cold, 3.0 V, VREF 1.386 V.
      - medium
-     - the tail (MT1 60/1) copies its own diode (MB4 10/1) at 0.5 uA from a half VBN unit
+     - the tail (MT1 66/1 since S1) copies its own diode (MB4 10/1) at 0.5 uA from a half VBN unit
        through a PMOS mirror, so it runs near weak inversion.
-     - stab prints tail_sat_mv and mirror_sat_mv: 180 mV and 461 mV at ss_cold, VREF 1.386 V.
+     - stab prints tail_sat_mv and mirror_sat_mv: 173 mV and 531 mV at ss_cold, VREF 1.386 V,
+       1.21 MOhm, 100 pF (hand run of the stab deck on the sizes of S1).
    * - DP2
      - While VR is low the OTA's pair, not its tail, limits the current that pulls PG down, so
        RES could not be ready 20 us after ENA.
      - high
      - a slew path that bypasses the pair: a PMOS-pair detector compares RES with VR and, while
-       RES is more than about 0.18 V below VR, a sink moves up to 8 uA from NZ into RES, tapering
+       RES is more than about 0.4 V below VR, a sink moves up to 4.7 uA from NZ into RES, tapering
        to zero, so it is off in regulation; the soft start's tau is 1.6 us at tt. RES is ready
        (within 3 mV, pin current within 2 %) 33 to 53 us after ENA at ss_cold and ff_hot, in
-       place of 44 to 68 us; since the RC damper on PG (R4-1) the sink hands over from 0.46 V
-       of VR - RES, and RES is ready at most 61.05 us after ENA at ss_cold (30.1 kOhm, 1 pF, VREF
-       1.386 V). WAIT is 65 clocks from that time with CLK 5 % fast (56 clocks from 53.3 us
+       place of 44 to 68 us; since S1 the sink hands over from 0.42 V
+       of VR - RES, and RES is ready at most 62.04 us after ENA at ss_cold (30.1 kOhm, 1 pF, VREF
+       1.386 V). WAIT is 66 clocks from that time with CLK 5 % fast (56 clocks from 53.3 us
        before the damper). The 50 us conversion needs 22 us and is missed after the recorded
-       attempts (doc/failures.md): EN to DONE is at most 87.3 us (78.3 us before the damper).
+       attempts (doc/failures.md): EN to DONE is at most 88.3 us (78.3 us before the damper).
      - startup rows at every corner; convert and convert_time at every corner; the stretch row
        convert_time_stretch, printed as missed.
+   * - S1
+     - At three sigma of offset, start-up overshot the RES window: 19.74 mV at ff_hot.
+     - high
+     - pair 4/20, mirror 4/12, tail 3.3 uA, Rz 10 x 1600 um, Rf 150 um, sink x12, RD 900 um.
+     - startup_peak_3sigma: 8.06 mV worst.

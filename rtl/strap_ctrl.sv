@@ -3,9 +3,9 @@
 
 module strap_ctrl #(
     // Clocks from ENA to the first sample of CMPL: the start-up bench's latest ready_us at ss_cold
-    // (3.0 V, VREF 1.386 V, 30.1 kOhm and 1.21 MOhm, 1 and 100 pF), 61.05 us at 30.1 kOhm, 1 pF,
-    // with CLK 5 % fast: 65 clocks at 1.05 MHz are 61.9 us
-    parameter int WAIT = 65,
+    // (3.0 V, VREF 1.386 V, 30.1 kOhm and 1.21 MOhm, 1 and 100 pF), 62.04 us at 30.1 kOhm, 1 pF,
+    // with CLK 5 % fast: 66 clocks at 1.05 MHz are 62.86 us
+    parameter int WAIT = 66,
     parameter int STEP = 3
 ) (
     input  logic       clk,

@@ -742,10 +742,63 @@ at tt: 44.0 deg at 10 pF, 1.21 MOhm, each point equal to the row's run with the 
 The clean-clone CI run of 11e8c29 took 33.2 min against 37.3: the faults stage 234 s against
 355 s, the spec stage 1654 s against 1769 s, stab 1237 s of summed run time against 2085 s.
 
+## startup: a part at three sigma of offset overshot the RES window at ff_hot
+The row startup_peak_3sigma (the startup bench's peak_mv at 1.21 MOhm and 100 pF, mean plus three
+sigma of 30 fixed-seed samples) read 19.74 mV at ff_hot against 14 mV, and 9.86 and 8.46 mV at tt
+and ss_cold (signoff sim startup --samples 30, VREF 1.4 V, sense core extracted, other blocks
+schematic). Past its own settled value RES overshot by 4.1 to 14.3 mV over the samples at ff_hot,
+and the settled offset had a sigma of 2.25 mV, so three sigma of offset alone took 6.75 mV of the
+window.
+
+Cause, from confirming edits on sample 9 (14.3 mV past its settled value, 5.7 mV on the nominal
+part): with the kit's mismatch left on in reg_ota alone the overshoot was 14.2 mV, and with it on
+everywhere but reg_ota 5.8 mV. Within reg_ota the tail mirror (MT1, MB1 to MB4) alone gave 9.2 mV
+and the sink's mirror (MND, MSK) alone 8.8 mV; the pair, the mirror, the detector pair and the
+passives each left it at 5.6 to 5.7 mV. (Mismatch was switched off device by device with the
+models' mm_ok = 0, in a copy of the kit's mismatch models whose off setting divides the variation
+by 1e9, so that every other device keeps its random draw; with the kit's own setting the results
+of the groups did not add up, so it changes the other devices' draws.) The nominal part sat at the edge of a cliff: at ff_hot a sink 20 %
+stronger overshot by 14.9 mV and 20 % weaker by 5.4 mV, a tail 10 % weaker by 9.1 mV and 10 %
+stronger by 3.9 mV, a later hand-over (RD 800 um) by 20.9 mV. A sink that runs too long or a
+tail too weak to raise PG in time leaves Cc discharged past its settled charge when RES reaches
+VR, and the loop, at its least damped point of the load box (44.5 deg), carries RES past its
+settled value and back over 20 to 40 us. A weaker sink alone does not help: the 2/10 pair then
+leaves about 5.5 mV of overshoot at ff_hot, which with the 2.25 mV sigma of offset still fails.
+
+Hand runs of the startup and stab decks (ff_hot, 1.21 MOhm, 100 pF: the nominal part and samples
+9, 17 and 11, the three worst; ready_us at ss_cold, 30.1 kOhm, 1 pF, VREF 1.4 V; the worst margin
+by Tian's probe of eight points, ff_hot at 1.21 MOhm with 3, 6, 10 and 100 pF among them):
+
+| change from the design before | overshoot, nominal | samples 9, 17, 11 | ready_us | margin |
+|---|---|---|---|---|
+| none | 5.6 mV | 14.3, 12.9, 11.6 mV | 61.0 us | 42.9 deg |
+| pair 4/10 | 0.5 | 14.7, 12.6, 11.4 | 52.5 | 34.7 |
+| pair 4/10, sink x12 | 2.7 | 2.6, 2.2, 2.4 | 53.9 | 34.7 |
+| pair 4/10, sink x12, Cf 6.5 pF | 6.5 | 16.7, 15.4, 14.6 | 55.2 | 37.0 |
+| pair 3/10, sink x12 | 3.9 | 4.3, 3.9, 4.1 | 57.1 | 38.1 |
+| pair 4/10 with 43 kOhm degeneration, sink x12 | 5.7 | 6.2, 6.0, 6.0 | 67.5 | 43.9 |
+| sink x12 | 5.6 | 6.4, 6.0, 6.1 | 62.5 | 42.9 |
+| pair 4/20, sink x12 | 5.4 | 6.3, 5.9, 6.0 | 62.0 | 42.4 |
+| pair 4/20, sink x12, Rz 10 x 1700 um | 2.7 | 2.1, 2.2, 2.2 | 65.5 | 40.8 |
+| pair 4/20, sink x12, Rz 10 x 1600 um, Rf 150 um, tail 3.3 uA, RD 900 um | 2.9 | 2.2, 2.2, 2.3 | 61.4 | 42.1 |
+| the same with the mirror 4/12 (kept) | 3.2 | 2.7, 2.7, 2.8 | 62.0 | 42.0 |
+
+Fix: the pair 4/20 halves the pair's share of the offset, and Rz of 10 x 1600 um with the 3.3 uA
+tail damps the approach at 1.21 MOhm and 100 pF, so the sink can be weaker (x12, RD 900 um) and
+far from the cliff; Rf of 150 um gives back the margin that the longer Rz costs at light loads,
+and the mirror 4/12 sits 0.15 V into saturation at ff_hot, 1.21 MOhm, where the 4/20 mirror had
+35 mV with the larger tail. signoff sim startup at tt, ss_cold and ff_hot (30 samples, VREF 1.4 V)
+gives startup_peak_3sigma 6.03, 4.90 and 8.06 mV, the overshoot past the settled value 1.5, 0.5
+and 3.2 mV with a sigma of 0.04, 0.03 and 0.28 mV; res_offset_sigma is 1.44 mV (2.34 before),
+res_error 0.95 mV, loop_pm 43.7 deg and loop_pm_range 41.99 deg (ff_hot, 1.21 MOhm, 6 pF; 42.9
+before), all by signoff sim on the schematic with the sense core extracted. The cost is 1 us of
+start-up: ready_us at ss_cold, VREF 1.386 V, 30.1 kOhm, 1 pF is 62.04 us (61.05 before), so WAIT
+is 66 clocks.
+
 ## chgtol and WAIT as they stand
 The configurations give ngspice's default chgtol (1e-14). conv, reen and idd set 1e-15 for
 the whole run and startup and the model's start-up 1e-18, because Newton's method fails at the
-fast ENH edge at the default on some corners and netlists (the entry above). WAIT is 65 clocks,
-from the start-up bench's latest ready time at ss_cold (61.05 us, 30.1 kOhm, 1 pF, VREF 1.386 V)
-with CLK 5 % fast (56 clocks from 53.3 us before the RC damper), and STEP is 3. DONE comes WAIT + 5 + 3 (7 - max(c, 1)) clocks after EN for
+fast ENH edge at the default on some corners and netlists (the entry above). WAIT is 66 clocks,
+from the start-up bench's latest ready time at ss_cold (62.04 us, 30.1 kOhm, 1 pF, VREF 1.386 V)
+with CLK 5 % fast, and STEP is 3. DONE comes WAIT + 5 + 3 (7 - max(c, 1)) clocks after EN for
 code c.
