@@ -5,7 +5,8 @@ the clock, the reference and the strap pin, what it draws, and what it does with
 missing or shorted. Every figure names the run that made it. Unless a line says otherwise, the
 runs simulate the sense core extracted from its drawn layout (Magic, capacitance only) and every
 other block as schematic with junction areas and the kit's wire loads, through
-`signoff sim signoff/mitre_strap.toml BENCH --corner CORNER` on commit 90fc220 (the design of the clean-clone CI run in the README).
+`signoff sim signoff/mitre_strap.toml BENCH --corner CORNER` on commit 2e595b6, whose circuits
+and sequence the README's CI run keeps.
 
 ## Bias current
 
@@ -14,12 +15,12 @@ thresh with the bench's IBIAS source at 0.95 and 1.05 uA (`--at ibias=0.95u,1.05
 
 | corner, IBIAS | trip1 | trip2 | trip3 | trip4 | trip5 | trip6 | trip7 (uA) |
 |---|---|---|---|---|---|---|---|
-| tt, 0.95 uA | 1.6711 | 3.3405 | 5.7223 | 9.7676 | 15.476 | 23.800 | 36.165 |
-| tt, 1.05 uA | 1.8462 | 3.6906 | 6.3228 | 10.794 | 17.104 | 26.303 | 39.969 |
-| ss_cold, 0.95 uA | 1.6710 | 3.3383 | 5.7176 | 9.7602 | 15.466 | 23.785 | 36.145 |
-| ss_cold, 1.05 uA | 1.8465 | 3.6886 | 6.3181 | 10.786 | 17.091 | 26.286 | 39.943 |
-| ff_hot, 0.95 uA | 1.6745 | 3.3413 | 5.7217 | 9.7689 | 15.483 | 23.812 | 36.182 |
-| ff_hot, 1.05 uA | 1.8497 | 3.6904 | 6.3217 | 10.795 | 17.110 | 26.317 | 39.990 |
+| tt, 0.95 uA | 1.6711 | 3.3405 | 5.7224 | 9.7676 | 15.476 | 23.800 | 36.164 |
+| tt, 1.05 uA | 1.8462 | 3.6906 | 6.3228 | 10.794 | 17.103 | 26.303 | 39.969 |
+| ss_cold, 0.95 uA | 1.6710 | 3.3383 | 5.7176 | 9.7601 | 15.466 | 23.785 | 36.144 |
+| ss_cold, 1.05 uA | 1.8466 | 3.6886 | 6.3181 | 10.786 | 17.091 | 26.286 | 39.944 |
+| ff_hot, 0.95 uA | 1.6745 | 3.3414 | 5.7219 | 9.7687 | 15.482 | 23.811 | 36.181 |
+| ff_hot, 1.05 uA | 1.8496 | 3.6903 | 6.3215 | 10.794 | 17.110 | 26.317 | 39.990 |
 
 Against the strap bounds and the trip sigmas of the sign-off's 30 mismatch samples at tt, the
 least margin at IBIAS 5 % off is 7.1 sigma (threshold 5, ss_cold, 0.95 uA), and every threshold
@@ -32,18 +33,17 @@ self-cascoded PMOS mirror from a supply at VDD.
 
 ## Clock
 
-The sequence counts clocks: the first decision is taken WAIT = 65 clocks after ENA rises, and each
+The sequence counts clocks: the first decision is taken WAIT = 66 clocks after ENA rises, and each
 further threshold STEP = 3 clocks later. The start-up sets WAIT with CLK 5 % fast (1.05 MHz), so
-the clock may run up to 5 % fast. With CLK at 1.05 MHz and VREF 1.386 V, every code was right at the two crossings where the
-start-up is slowest, ss_hot_3v0 and ff_hot_wcs, with the straps at the bounds of thresholds 7 and
-6 at 1 and 100 pF and at the bounds of thresholds 1 and 0 at 100 pF (signoff sim
-crossings/crossings.toml conv, 24 runs, this amplifier), though RES at 30.1 kOhm is ready only
-78.6 to 83.4 us after ENA there (ready_budget in signoff/pending). The runs at ss_cold and ff_hot
-with VREF at either end (conv, 32 runs) were made on the amplifier before its RC damper (WAIT 56)
-and not rerun. A slower clock only lengthens the conversion: at 1 MHz EN to DONE is 69.3 us
-(code 7) to 87.3 us (codes 1 and 0) by the sequence (WAIT + 5 + 3 (7 - max(c, 1)) clocks after EN;
-conv at ss_cold, VREF 1.386 V, both strap extremes' bounds, and the README's convert_time row),
-and it scales with the period.
+the clock may run up to 5 % fast. With CLK at 1.05 MHz every code was right at the two crossings
+where the start-up is slowest, ss_hot_3v0 and ff_hot_wcs: every strap bound at 100 pF with VREF at
+either end, at 1 MHz and 1.05 MHz (make crossings on 2e595b6, 128 runs), and the straps at the
+bounds of thresholds 7 and 6 at 1 pF with VREF at either end (signoff sim crossings/crossings.toml
+conv on 2e595b6, 16 runs), though RES at 30.1 kOhm is ready only 80.6 to 85.5 us after ENA there
+(ready_budget in signoff/pending). A slower clock only lengthens the conversion: at 1 MHz EN to
+DONE is 70.3 us (code 7) to 88.3 us (codes 1 and 0) by the sequence (WAIT + 5 + 3 (7 - max(c, 1))
+clocks after EN; conv at tt, ss_cold and ff_hot over every strap bound, and the README's
+convert_time row), and it scales with the period.
 
 ## Reference
 
@@ -59,8 +59,8 @@ simulated.
 
 | case | code | DONE after EN | pin current | run |
 |---|---|---|---|---|
-| open (1 GOhm) | 0, right | 87.3 us | 1.5 to 2.1 nA | conv, tt, ss_cold, ff_hot, 1 and 100 pF, VREF at either end (signoff sim, 24 runs with the short) |
-| shorted (1 Ohm) | 7 | 69.3 us | 453 uA (ss_cold) to 554 uA (ff_hot), 514 uA at tt | the same runs |
+| open (1 GOhm) | 0, right | 88.3 us | 1.5 to 2.1 nA | conv, tt, ss_cold, ff_hot, 1 and 100 pF, VREF at either end (signoff sim, 24 runs with the short) |
+| shorted (1 Ohm) | 7 | 70.3 us | 453 uA (ss_cold) to 554 uA (ff_hot), 514 uA at tt | the same runs |
 
 Leakage onto RES adds to the strap current, and the first threshold is where it matters most.
 With the lowest trip1 of the sign-off (1.7587 uA at tt), 5 sigma of it (0.27 uA) and the
@@ -75,12 +75,11 @@ loop's bandwidth reaches RES almost unattenuated and moves it out of its 14 mV w
 
 | corner | VDD converting, 30.1 kOhm, less the strap current | VDD after DONE | VDDL after DONE |
 |---|---|---|---|
-| tt | 24.2 uA | 35 nA | 0.3 nA |
-| ss_cold | 23.8 uA | 39 nA | 0.06 nA |
-| ff_hot | 24.8 uA | 42 nA | 18 nA |
+| tt | 24.4 uA | 48 nA | 0.3 nA |
+| ss_cold | 23.9 uA | 53 nA | 0.06 nA |
+| ff_hot | 25.0 uA | 49 nA | 18 nA |
 
-These come from idd at each corner (tt in the clean-clone sign-off of 2662e22, ss_cold and ff_hot
-by signoff sim on the same design): the converting current is the average from EN to DONE, so it
+These come from idd at each corner (signoff sim on 2e595b6): the converting current is the average from EN to DONE, so it
 includes the start-up's slew path, and the currents after DONE are averaged 30 to 50 us after
 it, with EN still high.
 
@@ -93,9 +92,9 @@ which simulate strap_ctrl in Icarus.
 EN may fall at any time and must stay low for at least 10 us before it rises again. The row
 reenable runs EN low 1.2 us after DONE for 10 us and a second conversion, with both codes right at
 30.1 kOhm and 1.21 MOhm, 1 and 100 pF, at tt, ss_cold and ff_hot (bench reen). When ENA falls,
-ENHB pulls RES and the amplifier's tail to VSS: RES stays within 2.14 mV of VREF and falls below
-50 mV within 1.8 us (startup in the clean-clone sign-off of 2662e22, rows powerdown_res and the
-printed pd_low_us).
+ENHB pulls RES and the amplifier's tail to VSS: RES stays within 1.2 mV of VREF and falls below
+50 mV within 1.8 us (startup by signoff sim on 2e595b6 at tt, ss_cold and ff_hot, rows
+powerdown_res and the printed pd_low_us).
 
 ## Absolute maximum ratings
 
