@@ -13,7 +13,7 @@ C {opin.sym} 0 -260 0 0 {name=p5 lab=PG}
 C {ipin.sym} 0 -240 0 0 {name=p6 lab=VBN}
 C {ipin.sym} 0 -220 0 0 {name=p7 lab=VBNC}
 C {ipin.sym} 0 -200 0 0 {name=p8 lab=ENH}
-T {pair 4/20: 80 um2 for 1.1 mV sigma, so a part at three sigma of offset keeps room under the RES window for the start-up's approach; I/gm 0.19 V a side} 160 -80 0 0 0.2 0.2 {}
+T {pair 4/20: 80 um2 for 1.1 mV sigma, so a part at three sigma of offset keeps room under the RES window for the start-up's approach; I/gm 0.21 V a side at tt (1.65 uA, 7.7 uS)} 160 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN1 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=NM}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=RES}
