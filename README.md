@@ -28,45 +28,46 @@ any resistor in the signal path.
 
 <!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; do not edit -->
 
-From `signoff run` of 2026-12-24 19:13 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
+From `signoff run` of 2026-12-25 15:51 UTC (signoff/mitre_strap.toml PASS, signoff/sense_core.toml PASS); every figure's view is in the last column, and doc/datasheet.md has the same rows with their runs.
 
 | row | limit | worst | unit | where | status | view |
 |---|---|---|---|---|---|---|
-| res_error | at most 14 | 1.9223 | mV | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| res_offset_sigma | at most 4.667 | 2.3373 | mV | ff_hot, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| res_error | at most 14 | 0.95248 | mV | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| res_offset_sigma | at most 4.667 | 1.4437 | mV | ff_hot, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
 | sense_error | at most 1.5 | 0.32004 | % | ff_hot vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| loop_pm | at least 40 | 44.465 | deg | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
-| sense_loop_pm | at least 40 | 71.847 | deg | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
-| startup_peak | at most 14 | 7.5248 | mV | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
-| startup_settle | at most 100 | 45.522 | us | ss_cold cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
+| loop_pm | at least 40 | 43.741 | deg | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| sense_loop_pm | at least 40 | 71.798 | deg | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_peak | at most 14 | 4.1772 | mV | ff_hot cload=100p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| startup_peak_3sigma | at most 14 | 8.0615 | mV | ff_hot cload=100p rstrap=1210000, 3sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| startup_settle | at most 100 | 46.064 | us | ss_cold cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
 | convert_tt | at least 1 | 1 |  | tt cload=1p rstrap=29799 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
 | convert | at least 1 | 1 |  | tt cload=100p rstrap=29799 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| convert_time | at most 100 | 87.303 | us | tt cload=100p rstrap=543510 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
-| convert_time_stretch | at most 50 | 87.303 | us | tt cload=100p rstrap=543510 vref=1.386 | missed (stretch) | transistors: sense core extracted, other blocks schematic |
-| supply_current | at most 40 | 24.247 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
+| convert_time | at most 100 | 88.303 | us | tt cload=100p rstrap=543510 vref=1.386 | met | transistors: sense core extracted, other blocks schematic |
+| convert_time_stretch | at most 50 | 88.303 | us | tt cload=100p rstrap=543510 vref=1.386 | missed (stretch) | transistors: sense core extracted, other blocks schematic |
+| supply_current | at most 40 | 24.437 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip1 | at least 1.1921, at most 2.4743 | 1.7587 | uA | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip2 | at least 2.6274, at most 4.513 | 3.5136 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
-| trip3 | at least 4.7921, at most 7.807 | 6.0178 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
+| trip3 | at least 4.7921, at most 7.807 | 6.0179 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
 | trip4 | at least 8.2898, at most 12.6955 | 10.273 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
 | trip5 | at least 13.4806, at most 19.4615 | 16.278 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
 | trip6 | at least 20.6651, at most 29.9871 | 25.035 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
 | trip7 | at least 31.8416, at most 45.1301 | 38.044 | uA | ss_cold | met | transistors: sense core extracted, other blocks schematic |
-| trip1_sigma | at most 0.1282 | 0.044433 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip2_sigma | at most 0.1886 | 0.076174 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip3_sigma | at most 0.3015 | 0.11115 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip4_sigma | at most 0.4406 | 0.16806 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip5_sigma | at most 0.5981 | 0.24057 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip6_sigma | at most 0.9322 | 0.34113 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
-| trip7_sigma | at most 1.3288 | 0.49278 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip1_sigma | at most 0.1282 | 0.044434 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip2_sigma | at most 0.1886 | 0.07617 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip3_sigma | at most 0.3015 | 0.11109 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip4_sigma | at most 0.4406 | 0.16816 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip5_sigma | at most 0.5981 | 0.24043 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip6_sigma | at most 0.9322 | 0.34144 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
+| trip7_sigma | at most 1.3288 | 0.49292 | uA | tt, sigma of 30 samples | met | transistors: sense core extracted, other blocks schematic |
 | model_agree | at most 3 | 0.1069 | % | ff_hot | met | model against transistors (sense core extracted) |
 | logic_bench | at most 0 | 0 |  | tt | met | behavioural: RTL and model in Icarus |
 | logic_reset | at most 0 | 0 |  | tt | met | behavioural: RTL and model in Icarus |
-| flow_setup_slack | at least 0 | 598.04 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
+| flow_setup_slack | at least 0 | 598.35 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_hold_slack | at least 0 | 0.11 | ns | tt | met | routed: OpenROAD, slow and fast Liberty |
 | flow_violations | at most 0 | 0 |  | tt | met | routed: OpenROAD, slow and fast Liberty |
-| loop_pm_range | at least 40 | 42.915 | deg | ff_hot cload=6p rstrap=1210000 sense_loop=0 | met | transistors: sense core extracted, other blocks schematic |
-| startup_rails | at most 200 | 48.835 | mV | ss_cold cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
-| powerdown_res | at most 14 | 2.1352 | mV | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| loop_pm_range | at least 40 | 41.992 | deg | ff_hot cload=6p rstrap=1210000 sense_loop=0 | met | transistors: sense core extracted, other blocks schematic |
+| startup_rails | at most 200 | 49.171 | mV | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
+| powerdown_res | at most 14 | 1.1804 | mV | ff_hot cload=1p rstrap=1210000 | met | transistors: sense core extracted, other blocks schematic |
 | reenable | at least 1 | 1 |  | tt cload=1p rstrap=30100 | met | transistors: sense core extracted, other blocks schematic |
 | trip_dynamic | at least 1 | 1 |  | tt | met | transistors: sense core extracted, other blocks schematic |
 | trip_dynamic_mismatch | at least 1 | 1 |  | tt sample 1 | met | transistors: sense core extracted, other blocks schematic |
@@ -85,19 +86,20 @@ The datasheet, doc/datasheet.md, has the same rows with their runs, the timing, 
 currents, the area and the curves; `make datasheet` writes both from the last sign-off run
 (build/signoff) and the records of make crossings and make mismatch.
 
-Run time and the last CI run: in the clean-clone run of 2026-12-24 18:40 to 19:14 UTC (commit 11e8c29,
-empty HOME, `bash .ci/run`, alone on the machine), `make test` passed (381 passed, 0 failed),
-signoff/mitre_strap.toml ended SIGNOFF PASS in 1889 s (spec 44 of 44 in 1654 s, goals 8 of 8,
-faults 3 of 3 in 234 s) and signoff/sense_core.toml SIGNOFF PASS in 15 s; the whole run took
-33.2 min on 8 cores, against the specification's aim of 30 min (listed as ci_time). The results
-block above comes from that run. The regulation loop's margin, read by Tian's probe at reg_ota's
-RES input, is 42.9 deg at the worst point of the load box (ff_hot, 1.21 MOhm, 6 pF) with the RC
-damper from PG to RES (doc/failures.md, "reg_ota: an RC damper from PG to RES overshot until the
-slew path handed over earlier"); the plan's aim of 50 deg is not met (loop_second_cut), and
-the stretch of 50 us from EN to DONE is printed as missed (87.3 us). The crossings record
-(make crossings) was made on 2662e22, whose circuits and decks 11e8c29 keeps (it changed the
-model's block runner and stab's sense-loop switch only): every row met at all ten corners.
-The commits after 11e8c29 change only documents and signoff/pending.
+Run time and the last CI run: in the clean-clone run of 2026-12-25 15:07 to 15:51 UTC (commit
+cdd507b, empty HOME, `bash .ci/run`, alone on the machine), `make test` passed (387 passed,
+0 failed), signoff/mitre_strap.toml ended SIGNOFF PASS in 2529 s (spec 45 of 45 in 2255 s, goals
+8 of 8, faults 3 of 3 in 274 s) and signoff/sense_core.toml SIGNOFF PASS in 13 s; the whole run
+took 43.9 min on 8 cores, against the specification's aim of 30 min (listed as ci_time). The
+results block above and doc/datasheet.md come from that run, on the circuits, layout and sequence
+that reg_ota's resizing and WAIT = 66 set in 2e595b6; the commits since, up to cdd507b, changed no
+circuit, only a comment in reg_ota. The regulation loop's margin, read by Tian's probe at
+reg_ota's RES input, is 41.99 deg at the worst point of the load box (ff_hot, 1.21 MOhm, 6 pF)
+with the RC damper from PG to RES (doc/failures.md, "reg_ota: an RC damper from PG to RES overshot until the slew path
+handed over earlier"); the plan's aim of 50 deg is not met (loop_second_cut), and the stretch of
+50 us from EN to DONE is printed as missed (88.3 us). The crossings record (make crossings) was
+made on 2e595b6: every row met at all ten corners. The commits after cdd507b change only
+documents and signoff/pending.
 
 ## Pins
 

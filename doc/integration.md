@@ -22,9 +22,9 @@ thresh with the bench's IBIAS source at 0.95 and 1.05 uA (`--at ibias=0.95u,1.05
 | ff_hot, 0.95 uA | 1.6745 | 3.3414 | 5.7219 | 9.7687 | 15.482 | 23.811 | 36.181 |
 | ff_hot, 1.05 uA | 1.8496 | 3.6903 | 6.3215 | 10.794 | 17.110 | 26.317 | 39.990 |
 
-Against the strap bounds and the trip sigmas of the sign-off's 30 mismatch samples at tt, the
-least margin at IBIAS 5 % off is 7.1 sigma (threshold 5, ss_cold, 0.95 uA), and every threshold
-keeps at least 7.1 sigma. An IBIAS error of 5 % either way therefore still leaves the 5 sigma the
+Against the strap bounds and the trip sigmas of the sign-off's 30 mismatch samples at tt (the
+README's CI run, commit cdd507b), the least margin at IBIAS 5 % off is 8.26 sigma (threshold 5,
+ss_cold, 0.95 uA), and every threshold keeps at least that. An IBIAS error of 5 % either way therefore still leaves the 5 sigma the
 specification asks for; a larger error was not run.
 
 The IBIAS pin sits at 0.91 V at tt, 0.99 V at ss_cold and 0.83 V at ff_hot (reg, the IBIAS pin voltage at 107 kOhm, at tt, ss_cold and
@@ -63,9 +63,10 @@ simulated.
 | shorted (1 Ohm) | 7 | 70.3 us | 453 uA (ss_cold) to 554 uA (ff_hot), 514 uA at tt | the same runs |
 
 Leakage onto RES adds to the strap current, and the first threshold is where it matters most.
-With the lowest trip1 of the sign-off (1.7587 uA at tt), 5 sigma of it (0.27 uA) and the
-highest current of a 1.21 MOhm strap (1.1921 uA), RES tolerates up to 0.30 uA of leakage to ground
-before the 1.21 MOhm straps lose their 5 sigma, and 0.21 uA with IBIAS 5 % low (thresh above).
+With the lowest trip1 of the sign-off (1.7587 uA at tt, the README's CI run), 5 sigma of it
+(0.22 uA) and the highest current of a 1.21 MOhm strap (1.1921 uA), RES tolerates up to 0.34 uA
+of leakage to ground before the 1.21 MOhm straps lose their 5 sigma, and 0.26 uA with IBIAS 5 %
+low (trip1 1.6710 uA at ss_cold, thresh above).
 
 ## Supplies
 
