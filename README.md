@@ -100,8 +100,8 @@ handed over earlier"); the plan's aim of 50 deg is not met (loop_second_cut), an
 50 us from EN to DONE is printed as missed (88.3 us). The crossings record (make crossings) was
 made on 2e595b6: every row met at all ten corners. The commits after cdd507b change only
 documents and signoff/pending; a second clean-clone run, of e93b760, again passed 387 tests and
-both configurations, and took 59.4 min (spec stage 3029 s, faults 408 s), so the run time on
-this machine moves by a third from run to run.
+both configurations, and took 59.4 min (spec stage 3029 s, faults 408 s), with the same values to the last digit. One
+unchanged deck takes 28 to 43 s from run to run on this machine (doc/failures.md).
 
 ## Pins
 

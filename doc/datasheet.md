@@ -152,7 +152,7 @@ The drawn sense core (layout/sense_core.py).
 | sense_core_well | tool: Magic's extraction of the drawn core gives the cascode's n-well (at X, 7.06 x 8.58 um) no junction to the substrate (X to VSS is 4.4 fF, all wiring), so every bench that reads the sense loop adds the junction capacitance of the kit's n-well diode (ddnwpsub, area and edge terms typed into benches/well.spice, 60.57 um2 and 31.28 um) on X by hand; the well's leakage to the substrate is left out, and the extracted netlist alone would miss about 10 to 19 fF on X |
 | mismatch_record | the committed record of make mismatch has 10 fixed-seed samples a corner, not the 200 asked for: 10 samples took 33.6 min on 2 cores, so 200 need about 11 h on 2 cores or 3 h on 8, and that run was not made; its trip sigmas and margins (9.7 sigma and more, schematic) stand beside the sign-off's 30-sample rows until it is; the record was also made (2026-12-23 09:53 UTC, schematic) before reg_ota's soft start moved to rppd and WAIT became 52, and on the schematic of the sense core, not its extracted layout, so it is of an earlier design; since then reg_ota and the sequence have changed (the second cut, and reg_ota's sizes against the start-up overshoot at three sigma), so the record is older still |
 | chgtol_extracted | the configurations give ngspice's default chgtol, but the decks that start or stop the analog set a tighter one for their whole run: conv, reen and idd 1e-15, startup and the model's start-up 1e-18 (the earlier local setting through the edges alone never took effect: an option set before a resume does not reach the running analysis, doc/failures.md); at the default, conv stops at the ENH edge at ff_hot at every strap ('timestep too small', trouble named at the X well junction), and startup at ff_hot with 1 pF stops at 1e-15 and 1e-17 but runs at 1e-16 (and at 1e-14 once the well models' breakdown terms were dropped, which did not help at 1e-15 or 1e-17), so the stall follows the time step's path; moving ENB's track away from GC (1.82 to 0.54 fF) and dropping the well models' breakdown terms did not cure it; the cause at that edge is not found |
-| ci_time | the specification's CI aim of 30 min is missed: the clean-clone bash .ci/run of cdd507b took 43.9 min on 8 cores (packages and make test about 1.6 min, signoff/mitre_strap.toml 2529 s with its spec stage 2255 s and its faults 274 s, signoff/sense_core.toml 13 s), against 33.2 min for 11e8c29 before the row startup_peak_3sigma came in; a second clean-clone run, of e93b760 (documents only since cdd507b), took 59.4 min (signoff/mitre_strap.toml 3438 s: spec 3029 s, faults 408 s), so the time moves by a third from run to run on this machine and the figures below are of the first run; summed run time of the spec stage (each run's deck written to its log closed): conv 7083 s (192 runs), startup 3264 s (102 runs, 2889 s of them the 90 mismatch samples of startup_peak_3sigma), tdyn 2116 s (33), stab 1437 s (204), thresh 1302 s (33), reen 803 s (12), reg 598 s (96), sense 180 s (6), besides the model, logic and flow commands; the levers taken are in doc/failures.md ('CI time: where a run's time goes' and 'CI time: the sense loop at every load-box point, and the block runs one after another'); left: a 50 us conversion (convert_time_stretch; WAIT 66 makes every conversion 10 clocks longer than at WAIT 56), shorter start-up runs for the mismatch samples, itl1 = 100 (400 iterations an operating point), and the conversions' edges and clock edges, which cost most of conv's time points |
+| ci_time | the specification's CI aim of 30 min is missed: the clean-clone bash .ci/run of cdd507b took 43.9 min on 8 cores (packages and make test about 1.6 min, signoff/mitre_strap.toml 2529 s with its spec stage 2255 s and its faults 274 s, signoff/sense_core.toml 13 s), against 33.2 min for 11e8c29 before the row startup_peak_3sigma came in; a second clean-clone run, of e93b760 (documents only since cdd507b), took 59.4 min (signoff/mitre_strap.toml 3438 s: spec 3029 s, faults 408 s), and every bench was slower in it; one unchanged deck, rerun alone on the idle machine, took 38 to 43 s of user time against 28 s in the first run and 43 s in the second, deck written to log closed (doc/failures.md), so the time moves with the machine's speed per thread, and the figures below are of the first run; summed run time of the spec stage (each run's deck written to its log closed): conv 7083 s (192 runs), startup 3264 s (102 runs, 2889 s of them the 90 mismatch samples of startup_peak_3sigma), tdyn 2116 s (33), stab 1437 s (204), thresh 1302 s (33), reen 803 s (12), reg 598 s (96), sense 180 s (6), besides the model, logic and flow commands; the levers taken are in doc/failures.md ('CI time: where a run's time goes' and 'CI time: the sense loop at every load-box point, and the block runs one after another'); left: a 50 us conversion (convert_time_stretch; WAIT 66 makes every conversion 10 clocks longer than at WAIT 56), shorter start-up runs for the mismatch samples, itl1 = 100 (400 iterations an operating point), and the conversions' edges and clock edges, which cost most of conv's time points |
 | area_table | the datasheet's area table (design review DR10) gives only the drawn sense core (8324.6 um2) and what the schematics fix: reg_ota's Cc (cap_cmim 129 x 129 um, 16641 um2), its RC damper's Cf (cap_cmim 55 x 55 um, 3025 um2, so the loop's capacitors take 19666 um2 against the plan's 17000 um2 for Cc) and CSS (63 x 63 um, 3969 um2), and the routed strap_ctrl (the flow's 138 x 138 um block); the other blocks are not drawn, so their area is not known |
 | loop_second_cut | the plan's second cut of the regulation loop is not met in full: Rz is drawn in ten segments and, read by Tian's probe at reg_ota's RES input, the loop holds loop_pm and loop_pm_range (41.99 deg at the worst point of the load box, ff_hot, 1.21 MOhm, 6 pF, and loop_pm 43.7 deg at ff_hot, 1.21 MOhm, 100 pF, signoff sim stab at tt, ss_cold and ff_hot) through an RC damper from PG to RES (4.5 pF and 76 kOhm), but not the plan's aim of 50 deg, and gm1 Rz is 1.50 to 1.58 against the plan's 0.8 (Rz of 10 x 1600 um damps the start-up at 1.21 MOhm and 100 pF, so that a part at three sigma of offset stays inside the RES window, doc/failures.md): lowering gm1 did not move the ringing near 1 MHz (it is the pass stage inside Rz), shorter Rz loses the zero that holds 1.21 MOhm with 100 pF, and a 1 uA tail or a larger damper let RES overshoot at start-up (doc/failures.md, the two entries on the pass stage inside Rz and the RC damper) |
 | integration | the datasheet's integration figures (design review D1) are those that doc/integration.md gives with their runs; the absolute maximum ratings from the kit's device limits are not given (the kit states them in its process specification, a PDF that no tool installed here reads) |

@@ -742,6 +742,18 @@ at tt: 44.0 deg at 10 pF, 1.21 MOhm, each point equal to the row's run with the 
 The clean-clone CI run of 11e8c29 took 33.2 min against 37.3: the faults stage 234 s against
 355 s, the spec stage 1654 s against 1769 s, stab 1237 s of summed run time against 2085 s.
 
+## CI time: the same design took 43.9 min in one run and 59.4 min in the next
+The clean-clone run of cdd507b took 43.9 min and the one of e93b760, which changed only documents,
+59.4 min. Every bench was slower in the second run (summed run time conv 7083 to 8812 s, startup
+3264 to 4572 s, tdyn 2116 to 3047 s, reen 803 to 1322 s), so no one bench or stage caused it.
+Confirming runs: the deck of startup, tt, 100 pF, 1.21 MOhm, mismatch sample 1, which took 28 s in
+the first run and 43 s in the second (deck written to log closed, so at most that much CPU time), was run again alone on the idle machine (one thread, its own
+run folder). It gave the same figures to the printed digit and took 38.2, 41.4 and 43.4 s of user
+time. The time of one unchanged deck thus moves by half from run to run on this machine,
+whatever else runs beside it. The cause is the machine's speed per thread, not the decks or the
+scheduling of the runs. The fix is none in the project: a CI time names its run (ci_time gives both
+runs).
+
 ## startup: a part at three sigma of offset overshot the RES window at ff_hot
 The row startup_peak_3sigma (the startup bench's peak_mv at 1.21 MOhm and 100 pF, mean plus three
 sigma of 30 fixed-seed samples) read 19.74 mV at ff_hot against 14 mV, and 9.86 and 8.46 mV at tt
